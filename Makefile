@@ -1,0 +1,40 @@
+# noodice build and checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLISTS := build/netlist/dice_cell.spice build/netlist/sequencer.spice
+
+.PHONY: all netlists generated test check clean
+
+# Fast read and write at typical; prints the access time among the bench's figures
+all: netlists
+	signoff sim signoff/noodice.toml read --corner tt
+
+netlists: $(NETLISTS)
+
+build/netlist/dice_cell.spice: xschem/dice_cell.sch xschem/dice_cell.sym scripts/xschem_netlist.sh
+	scripts/xschem_netlist.sh xschem/dice_cell.sch $@
+
+build/netlist/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/write_spice.py synth/build.sh
+	synth/build.sh
+
+# Generated netlists and stimulus must match their generators
+generated:
+	python3 array/make_array.py
+	python3 benches/make_stimulus.py
+	git diff --exit-code -- array benches
+
+test: netlists
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	python3 synth/test_write_spice.py
+	python3 synth/test_flow_figures.py
+	tests/logic/run.sh
+
+check: netlists generated test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

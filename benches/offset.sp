@@ -1,0 +1,64 @@
+col_slice sense amplifier input offset by a slow differential ramp
+
+.include ../netlist/precharge.spice
+.include ../netlist/col_mux.spice
+.include ../netlist/write_driver.spice
+.include ../netlist/sense_amp.spice
+.include ../netlist/dout_latch.spice
+.include ../netlist/col_slice.spice
+
+* The differential input rises by exactly one step between two SAE edges.
+.param first=2n period=3n start=-0.040 step=0.001 common='vdd-0.05'
+.param slope='step/period' stop=245n
+.param diff_begin='start-first*slope' diff_end='start+(stop-first)*slope'
+
+* SUPPLY
+VSUP vpwr 0 {vdd}
+
+* CONTROLS
+* Precharge stays off and column 0 stays selected, so the ramp reaches the data lines whenever SAE is low.
+VPRE pre_src 0 PWL(0 {vdd} 1n {vdd})
+VSEL sel_src 0 PWL(0 {vdd} 1n {vdd})
+VSAE sae_src 0 PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 5n 0) r=2n
+Xdrv_pre pre_src 0 0 vpwr vpwr pre_n sky130_fd_sc_hd__buf_2
+Xdrv_sel sel_src 0 0 vpwr vpwr sel0 sky130_fd_sc_hd__buf_2
+Xdrv_sae sae_src 0 0 vpwr vpwr sae sky130_fd_sc_hd__buf_2
+Xdrv_low 0 0 0 vpwr vpwr low sky130_fd_sc_hd__buf_2
+
+* BITLINE RAMP
+* Each bitline is driven through 1 kOhm into its 25 fF estimate, about the source impedance of a reading cell.
+VBL bl_src 0 PWL(0 {common+diff_begin/2} {stop} {common+diff_end/2})
+VBLB blb_src 0 PWL(0 {common-diff_begin/2} {stop} {common-diff_end/2})
+RBL bl_src bl0 1k
+RBLB blb_src blb0 1k
+CBL0 bl0 0 25f
+CBLB0 blb0 0 25f
+CBL1 bl1 0 25f
+CBLB1 blb1 0 25f
+CBL2 bl2 0 25f
+CBLB2 blb2 0 25f
+CBL3 bl3 0 25f
+CBLB3 blb3 0 25f
+
+* SLICE
+xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_n sel0 low low low sae low low dout split vpwr 0 col_slice
+
+* OUTPUT LOADS
+Xflop 0 dout 0 0 vpwr vpwr flop_q sky130_fd_sc_hd__dfxtp_1
+CDOUT dout 0 10f
+Xsplit_load split 0 0 vpwr vpwr split_n sky130_fd_sc_hd__inv_1
+CSPLIT split 0 12f
+
+.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+.ic v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
+
+.save v(dout)
+.tran 50p {stop}
+
+* FIRST ONE
+* A first 1 on the first edge means the offset is beyond the ramp, which is printed as 1000 mV to fail the row.
+.meas tran flip when v(dout)='vdd/2' rise=1
+.meas tran edge param='floor((flip-first)/period)'
+.meas tran offset_mv param='edge > 0 ? (start+(edge-0.5)*step)*1e3 : 1000'
+
+.end

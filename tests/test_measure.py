@@ -1,0 +1,172 @@
+import io
+import json
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+NS = 1e-9
+
+
+def ramp(points):
+    """Piecewise-linear waveform from (time in ns, volts) corners."""
+    return [(time * NS, value) for time, value in points]
+
+
+def sample(waves, step_ns=0.01, stop_ns=40.0):
+    times = [index * step_ns * NS for index in range(int(stop_ns / step_ns) + 1)]
+    signals = {"time": times}
+    for name, corners in waves.items():
+        xs, ys = zip(*ramp(corners))
+        signals[name] = [measure.value_at(list(xs), list(ys), time) for time in times]
+    return signals
+
+
+def cycle(op, clock_ns, expect=None, mode="fast", measure_it=True, row=15, column=3):
+    period = 12.0 if mode == "fast" else 20.0
+    return {"op": op, "row": row, "column": column, "mode": mode, "data": None, "measure": measure_it,
+            "clock_ns": clock_ns, "period_ns": period, "expect": expect}
+
+
+def dout_waves(level_fn):
+    return {f"dout{bit}": level_fn(bit) for bit in range(4)}
+
+
+class AccessTime(unittest.TestCase):
+    def waves(self, first_ns, second_ns):
+        clock = [(0, 0), (5.0, 0), (5.1, VDD), (11, VDD), (11.1, 0), (17, 0), (17.1, VDD), (40, VDD)]
+        dout = [(0, VDD), (5 + first_ns, VDD), (5 + first_ns + 0.2, 0), (17 + second_ns, 0),
+                (17 + second_ns + 0.2, VDD), (40, VDD)]
+        waves = {"clk": clock, "vpwr": [(0, VDD), (40, VDD)]}
+        waves.update(dout_waves(lambda bit: dout))
+        return sample(waves)
+
+    def test_known_answer(self):
+        signals = self.waves(3.0, 4.0)
+        cycles = [cycle("read", 5.0, [0] * 4), cycle("read", 17.0, [1] * 4)]
+        times = [value for _, value in measure.access_times(signals, cycles, VDD)]
+        # falling: 10% reached 0.18 ns into the 0.2 ns edge; rising: 90% likewise
+        self.assertAlmostEqual(times[0] / NS, 3.0 + 0.18 - 0.05, delta=0.01)
+        self.assertAlmostEqual(times[1] / NS, 4.0 + 0.18 - 0.05, delta=0.01)
+
+    def test_worst_in_both_orders(self):
+        for first, second in ((2.0, 4.0), (4.0, 2.0)):
+            signals = self.waves(first, second)
+            cycles = [cycle("read", 5.0, [0] * 4), cycle("read", 17.0, [1] * 4)]
+            plan = {"cycles": cycles}
+            signals["xdut.sae"] = [0.0] * len(signals["time"])
+            result = max(value for _, value in measure.access_times(signals, plan["cycles"], VDD))
+            self.assertAlmostEqual(result / NS, 4.13, delta=0.01)
+
+    def test_swapped_edge_fails(self):
+        signals = self.waves(3.0, 4.0)
+        cycles = [cycle("read", 5.0, [1] * 4)]  # DOUT falls, a 1 was expected
+        with self.assertRaises(measure.MeasureError):
+            measure.access_times(signals, cycles, VDD)
+
+
+class Errors(unittest.TestCase):
+    def test_one_wrong_bit(self):
+        waves = {"clk": [(0, 0), (40, 0)], "vpwr": [(0, VDD), (40, VDD)]}
+        waves.update(dout_waves(lambda bit: [(0, VDD if bit != 2 else 0), (40, VDD if bit != 2 else 0)]))
+        signals = sample(waves)
+        self.assertEqual(measure.read_errors(signals, [cycle("read", 5.0, [1] * 4)], VDD), 1)
+        self.assertEqual(measure.read_errors(signals, [cycle("read", 5.0, [0] * 4)], VDD), 3)
+        self.assertEqual(measure.read_errors(signals, [cycle("write", 5.0)], VDD), 0)
+
+
+class Split(unittest.TestCase):
+    def signals(self, first_mv, second_mv):
+        clock = [(0, 0), (5.0, 0), (5.1, VDD), (15, VDD), (15.1, 0), (25, 0), (25.1, VDD), (40, VDD)]
+        sae = [(0, 0), (9.0, 0), (9.1, VDD), (10, VDD), (10.1, 0), (29.0, 0), (29.1, VDD), (30, VDD), (30.1, 0), (40, 0)]
+        blb = [(0, VDD), (9.05, VDD - first_mv / 1e3), (12, VDD), (29.05, VDD - second_mv / 1e3), (32, VDD), (40, VDD)]
+        return sample({"clk": clock, "xdut.sae": sae, "xdut.bl15": [(0, VDD), (40, VDD)], "xdut.blb15": blb})
+
+    def test_smallest_in_both_orders(self):
+        for first, second in ((150, 250), (250, 150)):
+            cycles = [cycle("read", 5.0, [1] * 4, "margin"), cycle("read", 25.0, [1] * 4, "margin")]
+            found = measure.splits(self.signals(first, second), cycles, VDD)
+            self.assertAlmostEqual(min(value for _, value in found) * 1e3, 150, delta=3)
+
+    def test_no_sense_enable_fails(self):
+        signals = self.signals(150, 150)
+        signals["xdut.sae"] = [0.0] * len(signals["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.splits(signals, [cycle("read", 5.0, [1] * 4, "margin")], VDD)
+
+
+class Energy(unittest.TestCase):
+    def test_constant_current(self):
+        signals = sample({"i(vvpwr)": [(0, -1e-3), (40, -1e-3)]})
+        energy = measure.read_energy(signals, [cycle("read", 5.0, [1] * 4)], VDD)
+        self.assertAlmostEqual(energy[0], 1e-3 * 12e-9 * VDD * 1e12, delta=0.05)
+
+
+class Gap(unittest.TestCase):
+    def signals(self, gap_ns):
+        clock = [(0, 0), (5.0, 0), (5.1, VDD), (11, VDD), (11.1, 0), (40, 0)]
+        wordline = [(0, 0), (7.0, 0), (7.2, VDD), (8.0, VDD), (8.2, 0), (40, 0)]
+        precharge = [(0, 0), (6.0, 0), (6.1, VDD), (8.1 + gap_ns, VDD), (8.1 + gap_ns + 0.1, 0), (40, 0)]
+        return sample({"clk": clock, "xdut.wl15": wordline, "xdut.pre_n": precharge})
+
+    def test_sign(self):
+        cycles = [cycle("read", 5.0, [1] * 4)]
+        self.assertAlmostEqual(measure.wordline_gaps(self.signals(0.3), cycles, VDD)[0] / NS, 0.35, delta=0.02)
+        self.assertLess(measure.wordline_gaps(self.signals(-0.5), cycles, VDD)[0], 0)
+
+
+class Midrail(unittest.TestCase):
+    def test_count(self):
+        storage = sample({"xdut.xarray.xr0c0.x1": [(0, VDD), (40, VDD)],
+                          "xdut.xarray.xr0c0.x2": [(0, 0.9), (40, 0.9)],
+                          "xdut.xarray.xr0c0.x3": [(0, 0.1), (40, 0.1)]})
+        cycles = [cycle("read", 5.0, [1] * 4), cycle("read", 17.0, [1] * 4, measure_it=False)]
+        self.assertEqual(measure.midrail_nodes(storage, cycles, VDD), 1)
+
+    def test_no_nodes_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.midrail_nodes({"time": [0.0, 1.0]}, [cycle("read", 5.0, [1] * 4)], VDD)
+
+
+class Files(unittest.TestCase):
+    def run_main(self, signals_text, raw_text):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "plan.json").write_text(json.dumps({"cycles": [cycle("write", 5.0, row=0)]}))
+            if signals_text is not None:
+                (folder / measure.SIGNALS).write_text(signals_text)
+            if raw_text is not None:
+                (folder / measure.STORAGE).write_text(raw_text)
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                code = measure.main(["checker_fast", "--dir", str(folder), "--plan", str(folder / "plan.json")])
+            return code, out.getvalue()
+
+    RAW = ("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+           "\t1\tv(xdut.xarray.xr0c0.x1)\tvoltage\nValues:\n 0\t0\n\t1.8\n\n 1\t1e-9\n\t1.8\n")
+    SIGNALS = " time v(vpwr)\n 0 1.8\n 1e-9 1.8\n"
+
+    def test_good_files(self):
+        code, out = self.run_main(self.SIGNALS, self.RAW)
+        self.assertEqual(code, 0)
+        self.assertIn("errors = 0", out)
+        self.assertIn("midrail_nodes = 0", out)
+
+    def test_missing_file_fails(self):
+        self.assertEqual(self.run_main(None, self.RAW)[0], 1)
+        self.assertEqual(self.run_main(self.SIGNALS, None)[0], 1)
+
+    def test_garbled_files_fail(self):
+        self.assertEqual(self.run_main(" 0 1.8\n 1e-9 1.8\n", self.RAW)[0], 1)
+        self.assertEqual(self.run_main(" time v(vpwr)\n 0 1.8\n 1e-9 oops\n", self.RAW)[0], 1)
+        self.assertEqual(self.run_main(self.SIGNALS, self.RAW.replace("No. Points: 2", "No. Points: 3"))[0], 1)
+        self.assertEqual(self.run_main(self.SIGNALS, self.RAW.replace("Values:", "Numbers:"))[0], 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
