@@ -133,6 +133,8 @@ def read_errors(signals, cycles, vdd):
             continue
         sample = (cycle["clock_ns"] + cycle["period_ns"]) * 1e-9
         for bit, expect in enumerate(cycle["expect"]):
+            if expect is None:
+                continue
             level = value_at(time, vector(signals, f"dout{bit}"), sample)
             errors += int((level > vdd / 2) != bool(expect))
     return errors
