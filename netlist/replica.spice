@@ -27,13 +27,13 @@ XA3 RBL RWL n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XN3 n3 VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends replica_cell
 
-* Load of a column beyond its cells: precharge junctions, the data line's sense
-* fingers as gate load, and the wire.
+* Load of a column beyond its cells: precharge junctions and the wire. The data
+* line is left out because the tap fires long before the split matters, and every
+* replica bitline swings fully in each access.
 .subckt replica_load RBL PRE_N VPWR VGND
-XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the column precharge
+XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the column precharge
 XPE RBL VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equaliser and mux junctions, held off
-XF VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four sense fingers of the data line
-Cwire RBL VGND 14f $ estimate, 64 um bitline and 30 um data line
+Cwire RBL VGND 9.6f $ estimate, 64 um bitline
 .ends replica_load
 
 .subckt replica RWL PCH_REQ FAST_TAP SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N RDONE SAE VPWR VGND
@@ -71,7 +71,7 @@ Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 $ sequencer reset, decoder an
 
 * SENSE ENABLE
 Xsae_n RDONE SAE_EN sae_n VPWR VGND nand2 wn=1.26 wp=1.26
-Xsae sae_n SAE VPWR VGND inv wn=3.36 wp=6.72 $ four StrongARM tails, mux gating and 80 um
+Xsae sae_n SAE VPWR VGND inv wn=2.52 wp=5.04 $ four StrongARM tails, mux gating and 80 um
 Csae SAE VGND 12f $ estimate, 80 um across the slices
 
 * END OF ACCESS
@@ -93,7 +93,7 @@ Xactive end active_n active VPWR VGND nor2
 Xpre_1 active pre_1 VPWR VGND inv wn=0.84 wp=1.68
 Xpre_2 pre_1 pre_2 VPWR VGND inv wn=1.68 wp=3.36
 Xpre_3 pre_2 pre_3 VPWR VGND inv wn=1.68 wp=3.36
-Xpre pre_3 PRE_N VPWR VGND inv wn=4.2 wp=8.4 $ 52 precharge gates and 80 um
+Xpre pre_3 PRE_N VPWR VGND inv wn=2.52 wp=5.04 $ 64 precharge gates and 80 um
 Cpre PRE_N VGND 12f $ estimate, 80 um across the slices
 
 .ends replica

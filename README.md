@@ -1,0 +1,81 @@
+# noodice
+
+noodice is a 64-word by 4-bit static memory macro on SKY130 for a spacecraft controller. Every bit is a 12-transistor DICE cell (dual interlocked storage cell, after T. Calin, M. Nicolaidis and R. Velazco, "Upset hardened memory design for submicron CMOS technology", IEEE Transactions on Nuclear Science 43(6), 1996), so a charge strike on any one storage node is undone by the other three. A SPEED pin selects a fast mode for nominal parts and a margin mode with a later sense enable and a wider bitline split, for parts whose thresholds have drifted under total dose. The macro runs from 1.62 to 1.98 V and -40 to 125 C, with nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells only.
+
+Every block is transistors in ngspice: custom timing gates in the decoder, the replica and the column slice, and the sequencer synthesised from SystemVerilog to kit cells. The timing is self-timed. The order of precharge, wordline and sense is made by sensing the far end of a net, not by a delay.
+
+## Block diagram
+
+```
+ ADDR DIN WEB CSB SPEED CLK RST_N
+            |
+      +-----------+  RA, WL_REQ +-------------+  WL[15:0]  +--------------------+
+      | sequencer |------------>| row_decoder |----------->| dice_array 16 x 16 |
+      | kit cells |             | + RWL driver|            +---------+----------+
+      +-----------+             +------+------+                      | BL, BLB x 4
+        |   ^   | PCH_REQ, SEL, WDEN, DIN | RWL                   +---v------------+
+        |   |   +-------------------------|---------------------->| col_slice x 4  |--> DOUT[b]
+  FAST_TAP  | RDONE               +-------v--------+   SAE      | precharge x 4, |
+  SAE_EN    +---------------------| replica: two   |----------->| mux, wdriver,  |
+        +------------------------>| taps, each two |   PRE_N    | StrongARM,     |
+                                  | bitlines, AND  |----------->| dout_latch     |
+                                  +----------------+            +----------------+
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB |
+| row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, NAND3 and three tapered inverters a row, enable dropped by RDONE, matched READY path, replica wordline driver |
+| replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, FAST_TAP select, access latch that holds PRE_N high until the wordline is down and the sense amplifiers have split |
+| col_slice | netlist/col_slice.spice | precharge x 4, 4:1 transmission-gate mux, write driver, StrongARM with eight separate input fingers in ABBA BAAB, DOUT latch |
+| sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
+| dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
+| noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates |
+
+Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitors.
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| CLK | in | Rising edge starts an access |
+| CSB | in | Chip select, active low, sampled at CLK rising |
+| WEB | in | Write when low, read when high, sampled at CLK rising |
+| ADDR[5:0] | in | ADDR[5:2] is the row, ADDR[1:0] the column within each slice |
+| DIN[3:0] | in | Write data, sampled at CLK rising |
+| SPEED | in | 1 is fast mode, 0 is margin mode, sampled at CLK rising |
+| RST_N | in | Asynchronous reset of the access request, active low; registers clear at the next CLK edge |
+| DOUT[3:0] | out | Read data, held until the next read completes |
+| VPWR, VGND | supply | 1.62 to 1.98 V |
+
+The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands, from the top of a clone:
+
+    make          # builds the netlists and runs a fast read and write at typical; prints the access time
+    make check    # what CI runs: build, unit and logic tests, signoff run, the pending list
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and OpenROAD with its flow scripts in $FLOW_HOME, and the SKY130 kit in $PDK_ROOT. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. The macro is not signed off today.
+
+`.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
+
+CI_TIMES
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | the cell's schematic and symbol |
+| netlist | one SPICE file for each analog block, and the top |
+| rtl, synth | the sequencer and its synthesis to kit cells |
+| array | the array generator and its committed output |
+| benches | ngspice decks, the stimulus generator and its output, measurement scripts |
+| signoff | the configuration, the copy of the locked limits, the pending list |
+| tests | unit tests, logic benches, test cases |
+| doc | the design review table and the design failures |
