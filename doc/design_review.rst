@@ -21,8 +21,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
      - ``decoder`` bench: for each of the 16 addresses, exactly one wordline above half of VPWR while enabled and none while idle (row decoder_one_hot, every corner).
    * - DR-2
      - serious
-     - Nothing orders PRE_N after the far wordline falls. The equaliser could short a bitline pair while a cell is still open or the StrongARM decides.
-     - PRE_N returns only when the access latch in the replica is reset, which needs RDONE, the far end of the replica wordline below the NMOS threshold and, in a read, every StrongARM split. The decoder enable needs PRE_N high. The mux opens when SAE rises.
+     - Nothing orders PRE_N after the far wordline falls. The equaliser could short a bitline pair while a cell is still open or the sense amplifier decides.
+     - PRE_N returns only when the access latch in the replica is reset, which needs RDONE, the far end of the replica wordline below the NMOS threshold and, in a read, every sense amplifier split. The decoder enable needs PRE_N high. The mux opens when SAE rises.
      - Gap from WL15 falling to PRE_N falling, printed at every corner by ``read``, ``checker_fast`` and ``checker_margin`` (rows read_wl_to_precharge and the two checker rows, at least 0 ns).
    * - DR-3
      - serious
@@ -57,8 +57,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - DR-9
      - serious
      - The offset budget left out the kit's size factor on threshold mismatch.
-     - Eight 1 x 0.5 um fingers, four a side in ABBA BAAB, each its own instance.
-     - ``offset`` (locked row sa_offset_sigma, 40 samples at tt).
+     - Eight 1 x 0.5 um fingers, four a side in ABBA BAAB, each its own instance. The StrongARM still read 15 mV because its latch NMOS reached the input almost unscaled, so the sense amplifier became a double-tail latch, whose latch stage reaches the input at 0.4 or less (the attempts are listed in Design failures, section Column slice).
+     - ``offset`` (locked row sa_offset_sigma, 40 samples at tt); ``slice_sense`` (decision within 0.3 ns at every corner).
    * - DR-10
      - serious
      - The access budget gave the sequencer 0.9 ns, against 1.45 ns from the kit's Liberty.

@@ -1,7 +1,7 @@
 .subckt dout_latch SET_N RESET_N DOUT SPLIT VPWR VGND
 
 * ISOLATION BUFFERS
-* The StrongARM outputs drive only these two equal inverters. Wired straight to the NAND latch they saw
+* The sense-amplifier outputs drive only these two equal inverters. Wired straight to the NAND latch they saw
 * a load that followed the stored value, and the last decision then held for more than 40 mV of input.
 XPI1 set SET_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNI1 set SET_N VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

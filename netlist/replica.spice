@@ -71,12 +71,12 @@ Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 $ sequencer reset, decoder an
 
 * SENSE ENABLE
 Xsae_n RDONE SAE_EN sae_n VPWR VGND nand2 wn=1.26 wp=1.26
-Xsae sae_n SAE VPWR VGND inv wn=2.52 wp=5.04 $ four StrongARM tails, mux gating and 80 um
+Xsae sae_n SAE VPWR VGND inv wn=2.52 wp=5.04 $ four sense-amplifier tails, mux gating and 80 um
 Csae SAE VGND 12f $ estimate, 80 um across the slices
 
 * END OF ACCESS
 * The precharge may return only once RDONE has fired, the far end of the replica
-* wordline is below the NMOS threshold and, in a read, every StrongARM has split.
+* wordline is below the NMOS threshold and, in a read, every sense amplifier has split.
 Xrwl_low RWL rwl_low VPWR VGND inv wn=1.68 wp=0.42 $ skewed low, output high only below about Vtn
 Xsplit_n SPLIT0 SPLIT1 SPLIT2 SPLIT3 split_n VPWR VGND nand4
 Xsensed SAE_EN split_n sensed VPWR VGND nand2

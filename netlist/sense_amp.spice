@@ -7,7 +7,7 @@ XPD2 DLB PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 XPD3 DL PRE_N DLB VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT STAGE
-XNT tail SAE VGND VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small current keeps the pair at low overdrive
+XNT tail SAE VGND VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input-stage gain against speed
 
 * Fingers are numbered in placement order, ABBA BAAB, with A on DL and B on DLB.
 XIN1A stage_a DL tail VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

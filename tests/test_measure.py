@@ -78,6 +78,8 @@ class Errors(unittest.TestCase):
         self.assertEqual(measure.read_errors(signals, [cycle("read", 5.0, [1] * 4)], VDD), 1)
         self.assertEqual(measure.read_errors(signals, [cycle("read", 5.0, [0] * 4)], VDD), 3)
         self.assertEqual(measure.read_errors(signals, [cycle("write", 5.0)], VDD), 0)
+        # a word spoiled by reset is not judged, bit by bit
+        self.assertEqual(measure.read_errors(signals, [cycle("read", 5.0, [None, None, 1, None])], VDD), 1)
 
 
 class Split(unittest.TestCase):
@@ -127,6 +129,11 @@ class Midrail(unittest.TestCase):
                           "xdut.xarray.xr0c0.x3": [(0, 0.1), (40, 0.1)]})
         cycles = [cycle("read", 5.0, [1] * 4), cycle("read", 17.0, [1] * 4, measure_it=False)]
         self.assertEqual(measure.midrail_nodes(storage, cycles, VDD), 1)
+
+    def test_extra_window(self):
+        storage = sample({"xdut.xarray.xr0c0.x1": [(0, VDD), (19, VDD), (21, 0.9), (40, 0.9)]})
+        self.assertEqual(measure.midrail_nodes(storage, [], VDD, [10.0]), 0)
+        self.assertEqual(measure.midrail_nodes(storage, [], VDD, [10.0, 30.0]), 1)
 
     def test_no_nodes_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -17,7 +17,7 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
         |   |   +-------------------------|---------------------->| col_slice x 4  |--> DOUT[b]
   FAST_TAP  | RDONE               +-------v--------+   SAE      | precharge x 4, |
   SAE_EN    +---------------------| replica: two   |----------->| mux, wdriver,  |
-        +------------------------>| taps, each two |   PRE_N    | StrongARM,     |
+        +------------------------>| taps, each two |   PRE_N    | sense latch,   |
                                   | bitlines, AND  |----------->| dout_latch     |
                                   +----------------+            +----------------+
 ```
@@ -27,7 +27,7 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
 | dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB |
 | row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, NAND3 and three tapered inverters a row, enable dropped by RDONE, matched READY path, replica wordline driver |
 | replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, FAST_TAP select, access latch that holds PRE_N high until the wordline is down and the sense amplifiers have split |
-| col_slice | netlist/col_slice.spice | precharge x 4, 4:1 transmission-gate mux, write driver, StrongARM with eight separate input fingers in ABBA BAAB, DOUT latch |
+| col_slice | netlist/col_slice.spice | precharge x 4, 4:1 transmission-gate mux, write driver, double-tail latch sense amplifier with eight separate input fingers in ABBA BAAB, DOUT latch |
 | sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
 | dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
 | noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates |
