@@ -21,6 +21,7 @@ build/netlist/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/write_
 generated:
 	python3 array/make_array.py
 	python3 benches/make_stimulus.py
+	python3 benches/make_strike.py
 	git diff --exit-code -- array benches
 
 test: netlists

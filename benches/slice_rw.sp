@@ -1,6 +1,6 @@
 col_slice writes and reads the far cell of a 16-cell column
 
-.include ../build/dev/slice_dice_cell.spice
+.include ../build/netlist/dice_cell.spice
 .include ../netlist/precharge.spice
 .include ../netlist/col_mux.spice
 .include ../netlist/write_driver.spice

@@ -1,0 +1,231 @@
+import io
+import json
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import strike_measure  # noqa: E402
+
+VDD = 1.8
+NS = 1e-9
+STOP_NS = 60.0
+
+
+def sample(waves, step_ns=0.01):
+    """Waveforms from piecewise-linear corners given as (ns, volts)."""
+    times = [index * step_ns * NS for index in range(int(STOP_NS / step_ns) + 1)]
+    signals = {"time": times}
+    for name, corners in waves.items():
+        xs = [time * NS for time, _ in corners]
+        ys = [value for _, value in corners]
+        signals[name] = [measure.value_at(xs, ys, time) for time in times]
+    return signals
+
+
+def clock(edges_ns, period_ns=12.0):
+    corners = [(0, 0)]
+    for edge in edges_ns:
+        corners += [(edge, 0), (edge + 0.1, VDD), (edge + period_ns / 2, VDD), (edge + period_ns / 2 + 0.1, 0)]
+    return corners + [(STOP_NS, 0)]
+
+
+def pulses(starts_ns, width_ns=0.8):
+    corners = [(0, 0)]
+    for start in starts_ns:
+        corners += [(start, 0), (start + 0.2, VDD), (start + width_ns, VDD), (start + width_ns + 0.2, 0)]
+    return corners + [(STOP_NS, 0)]
+
+
+def read(clock_ns, expect, mode="fast", **extra):
+    cycle = {"op": "read", "row": 15, "column": 3, "mode": mode, "data": None, "measure": True,
+             "clock_ns": clock_ns, "period_ns": 12.0 if mode == "fast" else 20.0, "expect": expect}
+    cycle.update(extra)
+    return cycle
+
+
+class HoldUpsets(unittest.TestCase):
+    def signals(self, wrong_in_first, wrong_in_second):
+        # reads at 5 and 17 ns are sampled at 17 and 29 ns
+        waves = {"clk": clock([5.0, 17.0, 29.0])}
+        for bit in range(4):
+            first = 0 if wrong_in_first and bit == 3 else VDD
+            second = VDD if wrong_in_second and bit == 3 else 0
+            waves[f"dout{bit}"] = [(0, first), (20.0, first), (20.2, second), (STOP_NS, second)]
+        return sample(waves)
+
+    def cycles(self):
+        return [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)]
+
+    def test_each_charge_counts_its_own_reads(self):
+        result = strike_measure.hold_upsets(self.signals(True, False), self.cycles(), VDD)
+        self.assertEqual(result, {"upsets_40fc": 1, "upsets_100fc": 0})
+        result = strike_measure.hold_upsets(self.signals(False, True), self.cycles(), VDD)
+        self.assertEqual(result, {"upsets_40fc": 0, "upsets_100fc": 1})
+
+    def test_missing_charge_fails(self):
+        cycles = [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4)]
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.hold_upsets(self.signals(False, False), cycles, VDD)
+
+
+class AccessStrikes(unittest.TestCase):
+    NO_SHIFT = {"wl15": 0.0, "pre_n": 0.0}
+
+    # WL15 rises through half VPWR at 7.1 ns and 19.1 ns, and falls at 7.9 ns and 19.9 ns
+    def signals(self):
+        return sample({"clk": clock([5.0, 17.0]), "xdut.wl15": pulses([7.0, 19.0])})
+
+    def plan(self, times_ns):
+        strikes = [{"after": "wl15", "cycle": number // 2, "time_ns": time} for number, time in enumerate(times_ns)]
+        return {"cycles": [read(5.0, [1] * 4), read(17.0, [0] * 4)], "strikes": strikes}
+
+    def test_known_offsets(self):
+        offsets = strike_measure.strike_offsets(self.signals(), self.plan([7.2, 7.6, 19.3, 19.5]), VDD, "wl15",
+                                                self.NO_SHIFT)
+        self.assertEqual([round(offset / NS, 3) for offset in offsets], [0.1, 0.5, 0.2, 0.4])
+
+    def test_extremes_in_both_orders(self):
+        for times in ([7.2, 7.6, 19.3, 19.5], [19.5, 19.3, 7.6, 7.2]):
+            plan = self.plan(times)
+            plan["strikes"] = [dict(strike, cycle=0 if strike["time_ns"] < 17 else 1) for strike in plan["strikes"]]
+            offsets = strike_measure.strike_offsets(self.signals(), plan, VDD, "wl15", self.NO_SHIFT)
+            self.assertAlmostEqual(min(offsets) / NS, 0.1, delta=0.005)
+            self.assertAlmostEqual(max(offsets) / NS, 0.5, delta=0.005)
+
+    def test_strike_before_wordline_is_negative(self):
+        offsets = strike_measure.strike_offsets(self.signals(), self.plan([6.9, 7.6]), VDD, "wl15", self.NO_SHIFT)
+        self.assertAlmostEqual(offsets[0] / NS, -0.2, delta=0.005)
+
+    def test_shift_moves_the_strike(self):
+        shifts = {"wl15": 0.3 * NS, "pre_n": -1 * NS}
+        offsets = strike_measure.strike_offsets(self.signals(), self.plan([6.9, 7.6]), VDD, "wl15", shifts)
+        self.assertAlmostEqual(offsets[0] / NS, 0.1, delta=0.005)
+        self.assertAlmostEqual(offsets[1] / NS, 0.8, delta=0.005)
+
+    def test_strikes_with_wordline_low(self):
+        plan = self.plan([7.2, 8.5, 19.3, 6.0])
+        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, self.NO_SHIFT), 2)
+        shifts = {"wl15": 1.2 * NS, "pre_n": 0.0}
+        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, shifts), 3)
+
+    def test_no_wordline_fails(self):
+        signals = sample({"clk": clock([5.0, 17.0]), "xdut.wl15": [(0, 0), (STOP_NS, 0)]})
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.strike_offsets(signals, self.plan([7.2, 7.6]), VDD, "wl15", self.NO_SHIFT)
+
+
+class ReplicaShift(unittest.TestCase):
+    EDGES = [5.0, 17.0, 29.0, 41.0]
+
+    def signals(self, struck_delays_ns, wordline_ns=(0.5, 0.5, 0.5, 0.5)):
+        # RDONE and WL15 cross half VPWR at their start plus 0.1 ns
+        starts = [1.0, 1.0] + list(struck_delays_ns)
+        return sample({"clk": clock(self.EDGES),
+                       "xdut.wl15": pulses([edge + delay for edge, delay in zip(self.EDGES, wordline_ns)]),
+                       "xdut.rdone": pulses([edge + delay for edge, delay in zip(self.EDGES, starts)])})
+
+    def plan(self, mode_of_unstruck="fast"):
+        cycles = [read(5.0, [1] * 4, mode_of_unstruck), read(17.0, [0] * 4, mode_of_unstruck),
+                  read(29.0, [1] * 4), read(41.0, [0] * 4)]
+        for cycle in cycles:
+            cycle["period_ns"] = 12.0
+        return {"cycles": cycles, "strikes": [{"cycle": 2}, {"cycle": 3}]}
+
+    def test_known_delay(self):
+        delays = strike_measure.rdone_delays(self.signals((1.3, 0.9)), self.plan()["cycles"], VDD)
+        self.assertEqual([round(delay / NS, 3) for _, _, delay in delays], [0.5, 0.5, 0.8, 0.4])
+
+    def test_late_and_early_in_both_orders(self):
+        for delays in ((1.3, 0.9), (0.9, 1.3)):
+            shifts = strike_measure.rdone_shifts(self.signals(delays), self.plan(), VDD)
+            self.assertAlmostEqual(min(shifts) / NS, -0.1, delta=0.005)
+            self.assertAlmostEqual(max(shifts) / NS, 0.3, delta=0.005)
+
+    def test_wordline_moving_with_rdone_is_no_shift(self):
+        signals = self.signals((0.9, 1.0), wordline_ns=(0.5, 0.5, 0.4, 0.5))
+        shifts = strike_measure.rdone_shifts(signals, self.plan(), VDD)
+        self.assertAlmostEqual(min(shifts) / NS, 0.0, delta=0.005)
+
+    def test_no_unstruck_read_of_the_mode_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.rdone_shifts(self.signals((1.3, 0.9)), self.plan("margin"), VDD)
+
+    def test_missing_rdone_fails(self):
+        signals = self.signals((1.3, 0.9))
+        del signals["xdut.rdone"]
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.rdone_shifts(signals, self.plan(), VDD)
+
+
+class Shifts(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / strike_measure.SHIFTS
+            if text is not None:
+                path.write_text(text)
+            return strike_measure.read_shifts(path)
+
+    def test_known_values(self):
+        shifts = self.read("wl_shift = 2.5e-10\npre_shift = -1.25e-10\n")
+        self.assertEqual(shifts, {"wl15": 2.5e-10, "pre_n": -1.25e-10})
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(OSError):
+            self.read(None)
+        with self.assertRaises(measure.MeasureError):
+            self.read("wl_shift = 2.5e-10\n")
+        with self.assertRaises(measure.MeasureError):
+            self.read("wl_shift = 2.5e-10\npre_shift = nothing\n")
+        with self.assertRaises(measure.MeasureError):
+            self.read("wl_shift 2.5e-10\npre_shift = 0\n")
+
+
+class Files(unittest.TestCase):
+    RAW = ("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+           "\t1\tv(xdut.xarray.xr0c15.x1)\tvoltage\nValues:\n 0\t0\n\t1.8\n\n 1\t6e-8\n\t1.8\n")
+
+    def signals_text(self):
+        signals = sample({"clk": clock([5.0, 17.0]), "vpwr": [(0, VDD), (STOP_NS, VDD)],
+                          **{f"dout{bit}": [(0, VDD), (STOP_NS, VDD)] for bit in range(4)}}, step_ns=0.05)
+        names = list(signals)
+        lines = [" ".join(names)]
+        lines += [" ".join(f"{signals[name][index]:.6g}" for name in names) for index in range(len(signals["time"]))]
+        return "\n".join(lines) + "\n"
+
+    def run_main(self, signals_text, raw_text, plan=None):
+        plan = plan or {"cycles": [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)]}
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "plan.json").write_text(json.dumps(plan))
+            if signals_text is not None:
+                (folder / measure.SIGNALS).write_text(signals_text)
+            if raw_text is not None:
+                (folder / measure.STORAGE).write_text(raw_text)
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                code = strike_measure.main(["strike", "--dir", str(folder), "--plan", str(folder / "plan.json")])
+            return code, out.getvalue()
+
+    def test_good_files(self):
+        code, out = self.run_main(self.signals_text(), self.RAW)
+        self.assertEqual(code, 0)
+        self.assertIn("upsets_40fc = 0", out)
+        self.assertIn("upsets_100fc = 4", out)
+        self.assertIn("midrail_nodes = 0", out)
+
+    def test_missing_file_fails(self):
+        self.assertEqual(self.run_main(None, self.RAW)[0], 1)
+        self.assertEqual(self.run_main(self.signals_text(), None)[0], 1)
+
+    def test_garbled_input_fails(self):
+        self.assertEqual(self.run_main(self.signals_text().replace("1.8", "1.8x", 1), self.RAW)[0], 1)
+        self.assertEqual(self.run_main(self.signals_text(), self.RAW.replace("Values:", "Numbers:"))[0], 1)
+        self.assertEqual(self.run_main(self.signals_text(), self.RAW, {"steps": []})[0], 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
