@@ -238,7 +238,8 @@ def main():
                 checker("far", far_words(), "fast"))
     write_bench("checker_margin", "checkerboard, far row and column, margin mode", "far",
                 checker("far", far_words(), "margin"))
-    write_bench("reset_write", "reset during a write, then row 0 read back", "far", reset_sequence())
+    write_bench("reset_write", "reset during a write, then row 0 read back", "far", reset_sequence(),
+                SIGNALS + ["rst_n", "xdut.wl5", "xdut.wl0"])
     # Standby: reset, then the clock stays low; the supply current is averaged
     # over 20 ns after 20 ns of idle.
     write_bench("leakage", "standby current, whole array, clock stopped", "full", [],
