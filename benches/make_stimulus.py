@@ -142,7 +142,7 @@ def vector(name):
 
 # The transient starts from the .ic states with no operating point: ngspice's gmin
 # stepping took minutes on the macro and can leave latches metastable.
-def deck(name, title, variant, stop, signals, measures=""):
+def deck(name, title, variant, stop, signals, measures="", prelude=""):
     saved = " ".join(vector(signal) for signal in signals)
     return f"""noodice {title}
 {HEADER}
@@ -158,7 +158,7 @@ def deck(name, title, variant, stop, signals, measures=""):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25n {stop}n uic
+{prelude}tran 0.25n {stop}n uic
 {measures}wrdata signals.txt {saved}
 linearize
 set filetype=ascii

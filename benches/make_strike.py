@@ -195,30 +195,9 @@ def deck(name, title, cycles, stop_ns, signals, strikes):
         calibration = CALIBRATION.format(stop=first["clock_ns"] + first["period_ns"], clock=first["clock_ns"],
                                          wordline=round(first["clock_ns"] + WL_RISE_NS["read"], 4),
                                          precharge=round(first["clock_ns"] + PRE_N_RISE_NS["read"], 4))
-    return f"""noodice {title}
-{HEADER}
-.include netlist/noodice.spice
-.include array/dice_array_far.spice
-.include array/start_far.spice
-.include array/save_far.spice
-.include benches/harness.spice
-.include benches/stimulus/{name}.spice
-
-.save {saved}
-
-.control
-set wr_singlescale
-set wr_vecnames
-{calibration}
-tran 0.25n {stop_ns}n uic
-{charge_measures(strikes)}
-wrdata signals.txt {saved}
-linearize
-set filetype=ascii
-write storage.raw
-.endc
-.end
-"""
+    text = stimulus.deck(name, title, "far", stop_ns, signals, measures=charge_measures(strikes) + "\n",
+                         prelude=calibration + "\n" if calibration else "")
+    return text.replace(stimulus.HEADER, HEADER)
 
 
 def write_strike_bench(name, title, operations, signals, out=HERE):

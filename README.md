@@ -52,7 +52,14 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
+All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and nothing is extracted yet. The column "Run" names the command that made the figure; "CI" is `signoff run signoff/noodice.toml` in `make check`, whose report is build/signoff/noodice/report.json.
+
 RESULTS_TABLE
+
+## Differences from the specification
+
+- The sense amplifier is a double-tail latch (D. Schinkel et al., "A double-tail latch-type voltage sense amplifier with 18ps setup+hold time", ISSCC 2007), not the StrongARM latch that the specification names. With the StrongARM, the latch devices' mismatch reached the input almost unscaled, and the offset sigma was 15 mV against 10 mV. The one StrongARM sizing that came near 10 mV decided 0.18 ns over the decision budget. The double-tail latch keeps the eight-finger input pair in ABBA BAAB and reads 7.0 mV.
+- The column slice is not drawn yet, so no figure comes from an extracted layout. The model, the logic bench around it and the planted faults are not built yet. `signoff/pending` lists each of them.
 
 ## Use
 
