@@ -43,7 +43,7 @@ The plan was reviewed before design by readers who had no part in it. They worke
      - serious
      - A DICE cell is exposed while its wordline is open, and the locked strike row strikes only in hold.
      - Strikes on each node, both values, 0.1 ns and 0.5 ns after WL15 rises in a fast read, a margin read and a half-selected write. The wordline falls at RDONE.
-     - ``strike_access`` bench (reported project rows).
+     - ``strike_access`` bench (project rows at every corner). It still fails at sf_cold: a strike on a 1-node 0.1 ns after the wordline rises flips six cells. The case is on the pending list.
    * - DR-7
      - serious
      - The next access was allowed once RDONE fell, before the bitlines were restored.

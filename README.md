@@ -54,7 +54,30 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and nothing is extracted yet. The column "Run" names the command that made the figure; "CI" is `signoff run signoff/noodice.toml` in `make check`, whose report is build/signoff/noodice/report.json.
 
-RESULTS_TABLE
+Locked rows, from the CI run of commit 3e7f290 (`make check` on a clean clone, `signoff run signoff/noodice.toml`, SIGNOFF OPEN). Worst over the corners that each row runs at.
+
+| Row | Limit | Result | Worst corner | Status |
+|---|---|---|---|---|
+| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.12 ns | ss_cold | met |
+| Sense-amplifier offset sigma, 40 samples (offset) | at most 10 mV | 7.0 mV | tt | met |
+| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1478 mV | fs_hot | met |
+| Checkerboard, far row and column, fast mode (checker_fast) | 0 bits | 0 | all five | met |
+| Checkerboard, far row and column, margin mode (checker_margin) | 0 bits | 0 | all five | met |
+| Whole array, column addresses 0 to 3 (array_p0 to array_p3) | 0 bits | 0 | tt | met |
+| 40 fC strike on each node, both values (strike) | 0 bits | 0 | all five | met |
+| Standby leakage (leakage) | at most 40 uA | 35.1 uA | ff_hot | met |
+| Fast-mode read energy (read) | at most 5 pJ | 6.09 pJ | tt | missed, pending |
+| Model agreement | at most 15% | not built | | pending |
+| Logic bench around the model | 0 checks | not built | | pending |
+| Sequencer reset test, Icarus (logic) | 0 bits | 0 | | met |
+| Stock flow, router violations (flow) | 0 | 0 | | met |
+| Stock flow, worst slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.178 ns | | met |
+| Margin-mode read access, stretch (read) | at most 12 ns | 3.22 ns | ss_cold | met |
+| 100 fC strike, stretch (strike) | 0 bits | 0 | all five | met |
+
+Fast-mode access at the five corners (read bench, same run): tt 2.03 ns, ss_cold 3.12 ns, ff_hot 1.56 ns, sf_cold 2.68 ns, fs_hot 2.56 ns.
+
+Our own rows (the cell alone, the slice, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset during a write, strikes with the wordline open and on the replica bitlines) are all met in the same run except one. A 40 fC strike on a node that holds 1, 0.1 ns after the wordline rises, flips the cell at sf_cold (strike_access, 10 bits, 0 at the other corners). It is listed in `signoff/pending`. The full table is build/signoff/noodice/spec/table.md after `make check`.
 
 ## Differences from the specification
 
@@ -72,7 +95,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-CI_TIMES
+The CI run of commit 3e7f290 took 36 minutes of wall time on 8 cores for `make check`, while other simulations shared the machine. The largest single process (the leakage bench, with all 256 cells) peaked at 3.8 GB resident, as `/usr/bin/time -v` reports it. One checker run at ss_cold (checker_fast, far variant) peaked at 2.1 GB, read from /proc while it ran under `signoff sim`. signoff runs one ngspice a core, so eight far-variant runs at once need about 17 GB.
 
 ## Layout of the repository
 

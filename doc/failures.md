@@ -40,5 +40,18 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   1. The replica bitlines lost their data-line load (4 um of sense-finger gate and 4.4 fF of wire), and the precharge devices were halved (0.5 um pull-ups, 0.42 um equaliser). The fast read at 57 ns fell from 6.04 to 5.57 pJ in the copied deck.
   2. A wordline kill path, RDONE gating the second inverter of every row, shortened the wordline from 0.87 to 0.55 ns. The read bench gave 5.95 pJ, because the kill net cost about what the bitlines saved. It was removed.
   3. Smaller final drivers on the wordlines (1.68/3.36 um), PRE_N and SAE: 6.05 pJ on the read bench, with the double-tail sense amplifier in place.
+  4. Access devices of the cell and of the replica cells at 0.25 um long in place of 0.15 um (a copy of the netlists, read bench at tt): 6.12 pJ, because the bitlines still swing almost fully within the wordline pulse. Not kept.
   The row stays open. The next step is to stop the unused tap's replica bitlines from swinging and to shorten the RDONE to wordline path without a large kill net.
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
+
+## Strike
+
+- The first strike decks delivered 56 to 74 fC from the 40 fC sources and 54 to 140 fC from the 100 fC ones. The EXP source sets no breakpoints, so a 0.25 ns step skipped across the 10 ps rise and 100 ps fall. Idle PWL sources now put time points around each strike, and each deck prints the charge that was delivered, which rows bound to within 1%.
+- The edge times of an access moved by up to 80 ps with the time points that a strike adds (WL15 at 1.32 ns after the clock with the plain step, 1.24 ns with a 20 ps window). Every timed access in the strike decks now has the same 20 ps window from 0.6 to 2.4 ns after its clock.
+- Strikes timed by fixed delays from tt landed before the wordline at sf_cold (24 of 48), because WL15 rises about 0.37 ns later there. Each timed deck now runs a short calibration up to the first far-row access, measures WL15 and PRE_N and shifts the strikes with alterparam before the main run.
+- A 40 fC strike on a node that holds 1, 0.1 ns after the wordline rises, flips the cell at sf_cold (six cells, strike_access, `signoff sim signoff/noodice.toml strike_access --corner sf_cold`). The strike turns off the pull-down of the neighbouring 0-node, and the open access device lifts that node from the bitline, which turns off the struck node's restoring PMOS. The same strikes 0.5 ns after the wordline, all strikes on 0-nodes and every strike in hold leave the cells unchanged. Attempts, each on a copy of the cell netlist:
+  1. Access devices 0.25 um long, so the lift is slower: still 10 bits.
+  2. Cell PMOS 0.84 um wide, so the struck node is restored before its neighbour rises: 0 bits at sf_cold, but the standby current at ff_hot rose from 36.7 to 101 uA against 40 uA (leakage bench). Not kept.
+  3. Cell PMOS 0.63 um wide: 10 bits.
+  The row stays open at sf_cold. A fix must lift the struck node's restoring current without the standby cost, for example a shorter wordline pulse or a cell whose 0-nodes keep a pull-down that the struck node does not control.
+
