@@ -36,7 +36,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 - The first macro read stopped at the first access with RDONE high from time zero. The sense-finger load of each replica bitline was drawn with its gate on VPWR and its drain on the bitline, so it held the bitline at 0.1 V. The load device now has its gate on the bitline.
 - A rerun of the read bench spent more than 7 minutes in dynamic gmin stepping at the operating point. Every bench now starts its transient from the .ic states (uic), because every cell and latch has one and the reset period settles the rest.
 - ngspice spends most of a macro run expanding subcircuits. The far variant expands to 549,000 lines and takes 162 s before the first time point (tt), and the time grows with the square of the deck (the array alone, 211,000 lines, takes 17 s). Each kit MOSFET carries its own model cards. We keep the device count down in the benches and budget three minutes of set-up for every macro run.
-- Read energy is 5.95 to 6.05 pJ at tt against 5 pJ (read bench). Ammeters on each block's supply in a copy of the read deck, for the fast read at 57 ns, gave: sequencer 0.57 pJ, input buffers 0.16 pJ, decoder 1.20 pJ, the four slices 2.75 pJ (precharge 1.15, mux 0.48, sense 0.80, latch 0.32) and the replica 1.27 pJ. All 16 bitlines and the four replica bitlines swing almost fully, because the cells pull a bitline at about 2.5 V/ns and the wordline is open about 0.6 ns. Attempts:
+- Read energy is 6.09 pJ at tt against 5 pJ (read bench in the CI run of commit 3e7f290). Ammeters on each block's supply in a copy of the read deck, for the fast read at 57 ns with the kill path of attempt 2 in place, gave: sequencer 0.57 pJ, input buffers 0.16 pJ, decoder 1.20 pJ, the four slices 2.75 pJ (precharge 1.15, mux 0.48, sense 0.80, latch 0.32) and the replica 1.27 pJ. All 16 bitlines and the four replica bitlines swing almost fully, because the cells pull a bitline at about 2.5 V/ns and the wordline is open about 0.6 ns. Attempts:
   1. The replica bitlines lost their data-line load (4 um of sense-finger gate and 4.4 fF of wire), and the precharge devices were halved (0.5 um pull-ups, 0.42 um equaliser). The fast read at 57 ns fell from 6.04 to 5.57 pJ in the copied deck.
   2. A wordline kill path, RDONE gating the second inverter of every row, shortened the wordline from 0.87 to 0.55 ns. The read bench gave 5.95 pJ, because the kill net cost about what the bitlines saved. It was removed.
   3. Smaller final drivers on the wordlines (1.68/3.36 um), PRE_N and SAE: 6.05 pJ on the read bench, with the double-tail sense amplifier in place.
