@@ -250,9 +250,11 @@ def figures(bench, plan, signals, storage):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench")
+def run(argv, program, compute, benches=None):
+    """Command line shared by the measurement scripts: read the plan and the
+    waveforms of a run, compute its figures and print them as name = value."""
+    parser = argparse.ArgumentParser(prog=program, description=__doc__)
+    parser.add_argument("bench", choices=benches)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), type=Path)
     parser.add_argument("--plan", type=Path)
     args = parser.parse_args(argv)
@@ -261,13 +263,17 @@ def main(argv=None):
         plan = json.loads(Path(plan_path).read_text())
         signals = read_signals(args.dir / SIGNALS)
         storage = read_raw(args.dir / STORAGE)
-        result = figures(args.bench, plan, signals, storage)
-    except (MeasureError, OSError, ValueError, KeyError) as error:
-        print(f"measure: {error}", file=sys.stderr)
+        result = compute(args.bench, plan, signals, storage, args.dir)
+    except (MeasureError, OSError, ValueError, KeyError, IndexError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run(argv, "measure", lambda bench, plan, signals, storage, folder: figures(bench, plan, signals, storage))
 
 
 if __name__ == "__main__":

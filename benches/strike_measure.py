@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the macro strike testbenches, from their waveforms and plans."""
 
-import argparse
-import json
-import os
 import sys
 from pathlib import Path
 
@@ -163,26 +160,14 @@ def figures(bench, plan, signals, storage, shifts=None):
     return result
 
 
+def compute(bench, plan, signals, storage, folder):
+    timed = any(strike["after"] for strike in plan.get("strikes", []))
+    shifts = read_shifts(folder / SHIFTS) if timed else None
+    return figures(bench, plan, signals, storage, shifts)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["strike", "strike_access", "strike_replica"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), type=Path)
-    parser.add_argument("--plan", type=Path)
-    args = parser.parse_args(argv)
-    plan_path = args.plan or HERE / "stimulus" / f"{args.bench}.json"
-    try:
-        plan = json.loads(Path(plan_path).read_text())
-        signals = measure.read_signals(args.dir / measure.SIGNALS)
-        storage = measure.read_raw(args.dir / measure.STORAGE)
-        timed = any(strike["after"] for strike in plan.get("strikes", []))
-        shifts = read_shifts(args.dir / SHIFTS) if timed else None
-        result = figures(args.bench, plan, signals, storage, shifts)
-    except (MeasureError, OSError, ValueError, KeyError, IndexError) as error:
-        print(f"strike_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.run(argv, "strike_measure", compute, ["strike", "strike_access", "strike_replica"])
 
 
 if __name__ == "__main__":

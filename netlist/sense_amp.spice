@@ -2,9 +2,9 @@
 .subckt sense_amp DL DLB SAE PRE_N SET_N RESET_N VPWR VGND
 
 * DATA-LINE PRECHARGE
-XPD1 DL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 DL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ data line back from 0 V within the precharge of its bitline
 XPD2 DLB PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD3 DL PRE_N DLB VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPD3 DL PRE_N DLB VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal data lines before the next split
 
 * INPUT STAGE
 XNT tail SAE VGND VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input-stage gain against speed
@@ -19,7 +19,7 @@ XIN6A stage_a DL tail VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 p
 XIN7A stage_a DL tail VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN8B stage_b DLB tail VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XPR1 stage_a SAE VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1 stage_a SAE VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, small load on the input-stage nodes
 XPR2 stage_b SAE VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LATCH STAGE

@@ -1,13 +1,10 @@
-import io
-import json
 import sys
-import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+from measure_files import run_command  # noqa: E402
 
 VDD = 1.8
 NS = 1e-9
@@ -142,17 +139,8 @@ class Midrail(unittest.TestCase):
 
 class Files(unittest.TestCase):
     def run_main(self, signals_text, raw_text):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            (folder / "plan.json").write_text(json.dumps({"cycles": [cycle("write", 5.0, row=0)]}))
-            if signals_text is not None:
-                (folder / measure.SIGNALS).write_text(signals_text)
-            if raw_text is not None:
-                (folder / measure.STORAGE).write_text(raw_text)
-            out, err = io.StringIO(), io.StringIO()
-            with redirect_stdout(out), redirect_stderr(err):
-                code = measure.main(["checker_fast", "--dir", str(folder), "--plan", str(folder / "plan.json")])
-            return code, out.getvalue()
+        plan = {"cycles": [cycle("write", 5.0, row=0)]}
+        return run_command(measure.main, "checker_fast", plan, signals_text, raw_text)
 
     RAW = ("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
            "\t1\tv(xdut.xarray.xr0c0.x1)\tvoltage\nValues:\n 0\t0\n\t1.8\n\n 1\t1e-9\n\t1.8\n")

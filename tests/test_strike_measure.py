@@ -1,14 +1,12 @@
-import io
-import json
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import strike_measure  # noqa: E402
+from measure_files import run_command  # noqa: E402
 
 VDD = 1.8
 NS = 1e-9
@@ -198,17 +196,7 @@ class Files(unittest.TestCase):
 
     def run_main(self, signals_text, raw_text, plan=None):
         plan = plan or {"cycles": [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)]}
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            (folder / "plan.json").write_text(json.dumps(plan))
-            if signals_text is not None:
-                (folder / measure.SIGNALS).write_text(signals_text)
-            if raw_text is not None:
-                (folder / measure.STORAGE).write_text(raw_text)
-            out, err = io.StringIO(), io.StringIO()
-            with redirect_stdout(out), redirect_stderr(err):
-                code = strike_measure.main(["strike", "--dir", str(folder), "--plan", str(folder / "plan.json")])
-            return code, out.getvalue()
+        return run_command(strike_measure.main, "strike", plan, signals_text, raw_text)
 
     def test_good_files(self):
         code, out = self.run_main(self.signals_text(), self.RAW)
