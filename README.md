@@ -52,7 +52,7 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
-All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and nothing is extracted yet. They come from the CI runs of commits 3e7f290 and 2aa0a1a (`make check` on a clean clone, which runs `signoff run signoff/noodice.toml`), which gave the same figures and both ended SIGNOFF OPEN. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
+All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and nothing is extracted yet. They come from the CI runs of commits 3e7f290, 2aa0a1a and 8f7c543 (`make check` on a clean clone, which runs `signoff run signoff/noodice.toml`), which gave the same figures and all ended SIGNOFF OPEN. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit 2aa0a1a took 34 minutes of wall time on 8 cores for `make check`, on an otherwise idle machine (36 minutes for commit 3e7f290, with other simulations sharing it). The largest single process peaked at 3.8 GB resident, as `/usr/bin/time -v` reports it. One checker run at ss_cold (checker_fast, far variant) peaked at 2.1 GB, read from /proc while it ran under `signoff sim`. signoff runs one ngspice a core, so eight far-variant runs at once need about 17 GB.
+The CI run of commit 8f7c543 took 31 minutes of wall time on 8 cores for `make check`, on an otherwise idle machine (34 minutes for commit 2aa0a1a, and 36 minutes for commit 3e7f290 with other simulations sharing the machine). The largest single process peaked at 3.8 GB resident, as `/usr/bin/time -v` reports it. One checker run at ss_cold (checker_fast, far variant) peaked at 2.1 GB, read from /proc while it ran under `signoff sim`. signoff runs one ngspice a core, so eight far-variant runs at once need about 17 GB.
 
 ## Layout of the repository
 
