@@ -3,13 +3,28 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/dice_cell.spice build/netlist/sequencer.spice
 
-.PHONY: all netlists generated test check clean
+.PHONY: all netlists layout layout-png generated test check clean
 
 # Fast read and write at typical; prints the access time among the bench's figures
 all: netlists
 	signoff sim signoff/noodice.toml read --corner tt
 
 netlists: $(NETLISTS)
+
+# Drawn column slice; the script also writes the LVS netlist from the block files
+LAYOUT := build/layout/col_slice.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/col_slice.tcl netlist/precharge.spice netlist/col_mux.spice netlist/write_driver.spice \
+           netlist/sense_amp.spice netlist/dout_latch.spice netlist/col_slice.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/col_slice.tcl < /dev/null
+
+# Picture of the drawn slice for the docs
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/col_slice_layout.png
 
 build/netlist/dice_cell.spice: xschem/dice_cell.sch xschem/dice_cell.sym scripts/xschem_netlist.sh
 	scripts/xschem_netlist.sh xschem/dice_cell.sch $@
@@ -30,7 +45,7 @@ test: netlists
 	python3 synth/test_flow_figures.py
 	tests/logic/run.sh
 
-check: netlists generated test
+check: netlists layout generated test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -20,7 +20,7 @@ Cdout3 DOUT3 0 10f
 * START STATE OF THE LATCHES
 * The access latch starts idle (precharge on) and each DOUT latch holds 0.
 .ic v(xdut.xreplica.active)=0 v(xdut.xreplica.active_n)={vdd}
-.ic v(xdut.xslice0.xlatch.q)=0 v(xdut.xslice0.xlatch.qb)={vdd}
-.ic v(xdut.xslice1.xlatch.q)=0 v(xdut.xslice1.xlatch.qb)={vdd}
-.ic v(xdut.xslice2.xlatch.q)=0 v(xdut.xslice2.xlatch.qb)={vdd}
-.ic v(xdut.xslice3.xlatch.q)=0 v(xdut.xslice3.xlatch.qb)={vdd}
+.ic v(xdut.xslice0.xlatch.x1)=0 v(xdut.xslice0.xlatch.x2)={vdd} v(xdut.xslice0.xlatch.x3)=0 v(xdut.xslice0.xlatch.x4)={vdd} v(DOUT0)=0
+.ic v(xdut.xslice1.xlatch.x1)=0 v(xdut.xslice1.xlatch.x2)={vdd} v(xdut.xslice1.xlatch.x3)=0 v(xdut.xslice1.xlatch.x4)={vdd} v(DOUT1)=0
+.ic v(xdut.xslice2.xlatch.x1)=0 v(xdut.xslice2.xlatch.x2)={vdd} v(xdut.xslice2.xlatch.x3)=0 v(xdut.xslice2.xlatch.x4)={vdd} v(DOUT2)=0
+.ic v(xdut.xslice3.xlatch.x1)=0 v(xdut.xslice3.xlatch.x2)={vdd} v(xdut.xslice3.xlatch.x3)=0 v(xdut.xslice3.xlatch.x4)={vdd} v(DOUT3)=0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the macro strike testbenches: hold strikes, strikes while the wordline is open and replica strikes."""
+"""Write the macro strike testbenches: cell strikes in hold and with the wordline open, and replica strikes."""
 
 import json
 import sys
@@ -18,13 +18,14 @@ HOLD_START_NS = 2.0    # after the idle edge, once the clock tree has settled
 FAR_ROW = 15
 FAR_COLUMN = 15
 
-# Scheduled clock edge (start of the source ramp) to WL15 and PRE_N rising at 50%,
-# measured once at tt in reads of the far row on the replica strike bench. Each deck
-# measures both again in its first access of the far row and moves the strikes by
-# the difference, which is the shift parameter named here.
-WL_RISE_NS = {"read": 1.24, "write": 1.24}
-PRE_N_RISE_NS = {"read": 0.82, "write": 0.82}
-SHIFTS = {"wl15": "wl_shift", "pre_n": "pre_shift"}
+# Scheduled clock edge (start of the source ramp) to the far row's wordline rising
+# at 50%, its pulse width at 50%, and PRE_N rising at 50%, for each kind of access,
+# measured at tt on the read bench. Each deck measures them again in its first
+# accesses of the far row and places its strikes from its own figures.
+NOMINAL_NS = {"fast": {"rise": 1.47, "width": 0.65, "pre": 0.99},
+              "margin": {"rise": 1.47, "width": 1.10, "pre": 0.99},
+              "write": {"rise": 1.47, "width": 1.10, "pre": 0.99}}
+TIMING = "strike_timing.txt"
 
 # Timepoints forced around each strike onset, in ps. The EXP source sets no breakpoints,
 # and at the 0.25 ns step a 40 fC source delivered 56 to 74 fC. The points before the
@@ -32,7 +33,7 @@ SHIFTS = {"wl15": "wl_shift", "pre_n": "pre_shift"}
 STEP_CORNERS_PS = (-300, -200, -150, -100, -80, -60, -40, -20, 0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130,
                    160, 200, 250, 300, 400, 500, 700, 1000)
 WINDOW_STEP_PS = 20
-TIMING_WINDOW_NS = (0.6, 2.4)  # from the scheduled edge, PRE_N rising to past RDONE in margin mode
+TIMING_WINDOW_NS = (0.6, 3.0)  # from the scheduled edge, PRE_N rising to past RDONE in margin mode
 
 
 # NODES AND SOURCES
@@ -46,17 +47,43 @@ def node_value(stored, index):
     return stored if index in (1, 3) else 1 - stored
 
 
-def cell_strike(row, column, index, charge_fc, after=None, delay_ns=None):
+def cell_strike(row, column, index, charge_fc, fraction=None, delay_ns=None):
+    """A strike on one storage node, in hold after a delay or at a fraction of the
+    wordline pulse of the access it lands in."""
     stored = make_array.checkerboard(row, column)
     return {"node": storage_node(row, column, index), "holds": node_value(stored, index),
-            "charge_fc": charge_fc, "after": after, "delay_ns": delay_ns,
-            "label": f"r{row}c{column}x{index}"}
+            "charge_fc": charge_fc, "after": "wl" if fraction is not None else None, "fraction": fraction,
+            "delay_ns": delay_ns, "label": f"r{row}c{column}x{index}"}
+
+
+def access_kind(cycle):
+    return "write" if cycle["op"] == "write" else cycle["mode"]
+
+
+def parameter(kind, edge):
+    return f"{edge}_{kind}"
+
+
+def strike_seconds(strike, timing, offset_ps=0.0):
+    """Onset in seconds from a table of measured edges, as the deck computes it."""
+    start = strike["clock_ns"] * 1e-9 + offset_ps * 1e-12
+    kind = strike["kind"]
+    if strike["after"] == "wl":
+        return start + timing[parameter(kind, "rise")] + strike["fraction"] * timing[parameter(kind, "width")]
+    if strike["after"] == "pre_n":
+        return start + timing[parameter(kind, "pre")] + strike["delay_ns"] * 1e-9
+    return start + strike["delay_ns"] * 1e-9
 
 
 def strike_time(strike, offset_ps=0):
-    """Onset as a netlist value, following the calibrated edge if the strike has one."""
-    seconds = f"{(strike['time_ns'] * 1e3 + offset_ps) * 1e-12:.7e}"
-    return f"{{{seconds} + {SHIFTS[strike['after']]}}}" if strike["after"] else seconds
+    """Onset as a netlist value, following the measured edges if the strike has one."""
+    start = f"{(strike['clock_ns'] * 1e3 + offset_ps) * 1e-12:.7e}"
+    kind = strike["kind"]
+    if strike["after"] == "wl":
+        return f"{{{start} + {parameter(kind, 'rise')} + {strike['fraction']} * {parameter(kind, 'width')}}}"
+    if strike["after"] == "pre_n":
+        return f"{{{start} + {parameter(kind, 'pre')} + {strike['delay_ns'] * 1e-9:.7e}}}"
+    return f"{(strike['clock_ns'] * 1e3 + strike['delay_ns'] * 1e3 + offset_ps) * 1e-12:.7e}"
 
 
 def source_line(strike):
@@ -75,41 +102,44 @@ def current(strike):
 
 
 def place_strikes(cycles):
-    """Absolute time of every strike, from its cycle's clock edge and the measured delays."""
+    """Every strike with its cycle, its clock edge and the kind of access it lands in."""
     strikes = []
     for number, cycle in enumerate(cycles):
-        kind = "write" if cycle["op"] == "write" else "read"
         for strike in cycle.get("strike") or []:
-            placed = dict(strike, cycle=number)
-            if strike["after"] == "wl15":
-                start = cycle["clock_ns"] + WL_RISE_NS[kind]
-            elif strike["after"] == "pre_n":
-                start = cycle["clock_ns"] + PRE_N_RISE_NS[kind]
-            else:
-                start = cycle["clock_ns"]
-            placed["time_ns"] = round(start + strike["delay_ns"], 4)
+            placed = dict(strike, cycle=number, clock_ns=cycle["clock_ns"], kind=access_kind(cycle))
             placed["source"] = f"Istrike_{placed['label']}_{len(strikes)}"
             strikes.append(placed)
     return strikes
 
 
-def forced_times(cycles, strikes, after):
-    """Timepoints in ps around the strikes timed from one edge, and across the timing
-    windows, which follow the wordline."""
-    times = {round(strike["time_ns"] * 1e3 + corner) for strike in strikes if strike["after"] == after
-             for corner in STEP_CORNERS_PS}
+def step_groups(cycles, strikes):
+    """Netlist times of the forced timepoints, one ordered list for each source.
+
+    Strikes timed from the edges of one kind of access move together, and the
+    strikes of one access share one onset, so each kind gets a source of its own
+    whose order holds at every corner. The fixed windows of the timed accesses get
+    another."""
+    groups = {}
+    for strike in strikes:
+        group = groups.setdefault(strike["kind"] if strike["after"] else "hold", {})
+        nominal = strike_seconds(strike, nominal_timing())
+        for corner in STEP_CORNERS_PS:
+            group[round(nominal * 1e12 + corner, 1)] = strike_time(strike, corner)
+    windows = groups.setdefault("windows", {})
     for cycle in cycles:
-        if cycle.get("window_ns") and after == "wl15":
+        if cycle.get("window_ns"):
             start, stop = (round((cycle["clock_ns"] + edge) * 1e3) for edge in cycle["window_ns"])
-            times.update(range(start, stop + 1, WINDOW_STEP_PS))
-    return sorted(times)
+            for time in range(start, stop + 1, WINDOW_STEP_PS):
+                windows[float(time)] = f"{time * 1e-12:.7e}"
+    return {name: [points[key] for key in sorted(points)] for name, points in groups.items() if points}
 
 
-def step_source(name, times, shift):
-    points = []
-    for number, time in enumerate(times):
-        at = f"{{{time * 1e-12:.7e} + {shift}}}" if shift else f"{time * 1e-12:.7e}"
-        points.append(f"{at} {'1m' if number % 2 else '0'}")
+def nominal_timing():
+    return {parameter(kind, edge): value * 1e-9 for kind, edges in NOMINAL_NS.items() for edge, value in edges.items()}
+
+
+def step_source(name, times):
+    points = [f"{at} {'1m' if number % 2 else '0'}" for number, at in enumerate(times)]
     rows = ["+ " + " ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
     return [f"V{name} {name} 0 PWL(0 0", *rows, "+ )", f"R{name} {name} 0 1meg"]
 
@@ -119,18 +149,15 @@ def strike_netlist(cycles, strikes):
              "* Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps.",
              "* Stimulus of the testbench, not part of the macro."]
     if any(strike["after"] for strike in strikes):
-        lines.append(".param wl_shift = 0 pre_shift = 0")
+        defaults = " ".join(f"{name} = {value:.4e}" for name, value in nominal_timing().items())
+        lines.append(f".param {defaults}")
     lines += [source_line(strike) for strike in strikes]
 
     lines += ["", "* TIMESTEP CONTROL",
               "* A PWL source's corners are breakpoints, so these idle sources force fine",
               "* timepoints over every strike pulse and every timed edge."]
-    for after in (None, "wl15", "pre_n"):
-        times = forced_times(cycles, strikes, after)
-        if times:
-            name = "steps_" + (after or "hold")
-            lines += step_source(name, times, SHIFTS.get(after))
-
+    for name, times in step_groups(cycles, strikes).items():
+        lines += step_source(f"steps_{name}", times)
     lines += ["", "* STRIKE CURRENTS", ".save " + " ".join(current(strike) for strike in strikes)]
     return "\n".join(lines) + "\n"
 
@@ -171,32 +198,50 @@ def charge_measures(strikes):
 
 CALIBRATION = """
 * STRIKE TIMING
-* A first run through the first access of the far row measures WL15 and PRE_N
-* rising. The strikes then move by the distance from the tt delays, so that they
-* follow the edges at every corner.
+* A first run through the first accesses of the far row measures, for each kind of
+* access, its wordline rising, the width of its pulse and PRE_N rising. The
+* strikes then follow those edges at every corner.
 tran 0.25n {stop}n uic
 let half = 0.5 * v(vpwr)[0]
-meas tran wl_rise when v(xdut.wl15)=$&half rise=1 td={clock}n
-meas tran pre_rise when v(xdut.pre_n)=$&half rise=1 td={clock}n
-let wl_shift = wl_rise - {wordline}e-9
-let pre_shift = pre_rise - {precharge}e-9
-print wl_shift pre_shift > strike_shifts.txt
-alterparam wl_shift = $&wl_shift
-alterparam pre_shift = $&pre_shift
+{measures}
+print {names} > strike_timing.txt
+{updates}
 reset
 """
 
+EDGE_MEASURES = """meas tran rise_{kind}_at when v(xdut.wl15_{column})=$&half rise=1 td={clock}n
+meas tran fall_{kind}_at when v(xdut.wl15_{column})=$&half fall=1 td={clock}n
+meas tran pre_{kind}_at when v(xdut.pre_n)=$&half rise=1 td={clock}n
+let rise_{kind} = rise_{kind}_at - {clock}e-9
+let width_{kind} = fall_{kind}_at - rise_{kind}_at
+let pre_{kind} = pre_{kind}_at - {clock}e-9"""
+
+
+def calibration(cycles, strikes):
+    """Control lines that time the strikes, from the first far-row access of each kind."""
+    kinds = sorted({strike["kind"] for strike in strikes if strike["after"]})
+    if not kinds:
+        return ""
+    firsts = {}
+    for cycle in cycles:
+        kind = access_kind(cycle)
+        if cycle["row"] == FAR_ROW and cycle["op"] in ("read", "write") and kind not in firsts:
+            firsts[kind] = cycle
+    missing = [kind for kind in kinds if kind not in firsts]
+    if missing:
+        raise ValueError(f"no far-row access to time {missing}")
+    stop = max(firsts[kind]["clock_ns"] + firsts[kind]["period_ns"] for kind in kinds)
+    measures = "\n".join(EDGE_MEASURES.format(kind=kind, column=firsts[kind]["column"],
+                                               clock=firsts[kind]["clock_ns"]) for kind in kinds)
+    names = [parameter(kind, edge) for kind in kinds for edge in ("rise", "width", "pre")]
+    updates = "\n".join(f"alterparam {name} = ${name}" .replace("$", "$&") for name in names)
+    return CALIBRATION.format(stop=stop, measures=measures, names=" ".join(names), updates=updates)
+
 
 def deck(name, title, cycles, stop_ns, signals, strikes):
-    saved = " ".join(stimulus.vector(signal) for signal in signals)
-    calibration = ""
-    if any(strike["after"] for strike in strikes):
-        first = next(cycle for cycle in cycles if cycle["row"] == FAR_ROW and cycle["op"] == "read")
-        calibration = CALIBRATION.format(stop=first["clock_ns"] + first["period_ns"], clock=first["clock_ns"],
-                                         wordline=round(first["clock_ns"] + WL_RISE_NS["read"], 4),
-                                         precharge=round(first["clock_ns"] + PRE_N_RISE_NS["read"], 4))
+    prelude = calibration(cycles, strikes)
     text = stimulus.deck(name, title, "far", stop_ns, signals, measures=charge_measures(strikes) + "\n",
-                         prelude=calibration + "\n" if calibration else "")
+                         prelude=prelude + "\n" if prelude else "")
     return text.replace(stimulus.HEADER, HEADER)
 
 
@@ -237,49 +282,63 @@ def hold_sequence():
 
 # STRIKES WHILE THE WORDLINE IS OPEN
 
-ACCESS_DELAYS_NS = (0.1, 0.5)
+ACCESS_FRACTIONS = (0.2, 0.75)  # of the first pulse of each kind; later pulses of a kind ran up to 20% shorter
 
 
-def row_strikes(columns, swap):
-    """Four nodes times two delays over eight cells of the far row holding one value."""
-    strikes = []
-    for number, column in enumerate(columns):
-        index = number // 2 + 1
-        delay = ACCESS_DELAYS_NS[(number % 2) ^ swap]
-        strikes.append(cell_strike(FAR_ROW, column, index, 40, "wl15", delay))
-    return strikes
+def word_strikes(column_address, fraction, charge_fc):
+    """The four cells of one far-row word, each struck on a different node at one
+    fraction of the wordline pulse. Only this word's wordline is open."""
+    return [cell_strike(FAR_ROW, 4 * bit + column_address, bit + 1, charge_fc, fraction) for bit in range(4)]
 
 
-def readback(mode="fast"):
+def readback(charge_fc):
     """The four words of the far row, alternating 0000 and 1111."""
     reads = []
     for column in (3, 0, 1, 2):
-        read = op("read", FAR_ROW, column, mode, measure=True)
+        read = op("read", FAR_ROW, column, "fast", measure=True)
         read["readback"] = True
+        read["charge_fc"] = charge_fc
         reads.append(read)
     return reads
 
 
-def access_sequence():
-    """Every cell of the far row is exposed in any access of that row.
+def timing_accesses():
+    """The first far-row access of each kind, from which a deck places its strikes."""
+    accesses = [op("read", FAR_ROW, 3, "fast"), op("read", FAR_ROW, 2, "margin"),
+                op("write", FAR_ROW, 3, "fast", [0, 0, 0, 0])]
+    for access in accesses:
+        access["window_ns"] = TIMING_WINDOW_NS
+    return accesses
 
-    Even columns hold 1 and odd columns 0. A read strikes all sixteen cells, a write
-    strikes the eight half-selected cells that hold the value it does not write, and
-    the write puts back the value already stored so the reads expect the start state.
-    The first read times the edges for the strikes. It and the struck accesses get
-    the replica bench's fine timepoints, because the delays that place the strikes
-    were measured with them."""
-    ones = [column for column in range(16) if make_array.checkerboard(FAR_ROW, column)]
-    zeros = [column for column in range(16) if not make_array.checkerboard(FAR_ROW, column)]
-    struck = [op("read", FAR_ROW, 3, "fast", strike=row_strikes(ones, 0) + row_strikes(zeros, 0)),
-              op("read", FAR_ROW, 2, "margin", strike=row_strikes(ones, 1) + row_strikes(zeros, 1)),
-              op("write", FAR_ROW, 3, "fast", [0, 0, 0, 0], strike=row_strikes(ones, 0)),
-              op("write", FAR_ROW, 2, "fast", [1, 1, 1, 1], strike=row_strikes(zeros, 0))]
-    for operation in struck:
+
+def access_sequence(charge_fc):
+    """Every node of a far-row cell is struck holding 1 and holding 0, early and late
+    in the wordline pulse of a fast read, a margin read and a write.
+
+    Words at column addresses 0 and 2 hold 1111, and 1 and 3 hold 0000. A write puts
+    back the value already stored, so the reads expect the start state. The struck
+    accesses get the fine timepoints of the timing accesses, because the strikes are
+    placed from those."""
+    reads, writes = [], []
+    for mode in ("fast", "margin"):
+        for fraction in ACCESS_FRACTIONS:
+            for column in (0, 1):
+                reads.append(op("read", FAR_ROW, column, mode, measure=True,
+                                strike=word_strikes(column, fraction, charge_fc)))
+    for fraction in ACCESS_FRACTIONS:
+        for column in (0, 1):
+            data = [make_array.checkerboard(FAR_ROW, column)] * 4
+            writes.append(op("write", FAR_ROW, column, "fast", data, strike=word_strikes(column, fraction, charge_fc)))
+    for operation in reads + writes:
         operation["window_ns"] = TIMING_WINDOW_NS
-    first = op("read", FAR_ROW, 2, "fast")
-    first["window_ns"] = TIMING_WINDOW_NS
-    return [first] + struck[:2] + readback() + struck[2:] + readback()
+        operation["charge_fc"] = charge_fc
+    return reads + readback(charge_fc) + writes + readback(charge_fc)
+
+
+def strike_sequence():
+    """Hold strikes on the far column, then strikes on the far row with its wordline
+    open, at 40 fC and then at 100 fC."""
+    return hold_sequence() + timing_accesses() + access_sequence(40) + access_sequence(100)
 
 
 # REPLICA STRIKES
@@ -288,12 +347,14 @@ REPLICA_BITLINES = {"fast": ("rbl_fa", "rbl_fb"), "margin": ("rbl_ma", "rbl_mb")
 
 
 def replica_strike(bitline, after):
+    """At PRE_N rising, or as the wordline rises."""
     return {"node": f"xdut.xreplica.{bitline}", "holds": 1, "charge_fc": 40, "after": after,
-            "delay_ns": 0.0, "label": f"{bitline}_{after}"}
+            "fraction": 0.0 if after == "wl" else None, "delay_ns": 0.0 if after == "pre_n" else None,
+            "label": f"{bitline}_{after}"}
 
 
 def replica_sequence():
-    """One strike a read, on one bitline of the tap in use, as PRE_N or WL15 rises.
+    """One strike a read, on one bitline of the tap in use, as PRE_N or the wordline rises.
 
     The unstruck reads of each mode give the reference time of RDONE. Every read gets
     the same fine timepoints from PRE_N to past RDONE, so that struck and unstruck
@@ -309,7 +370,7 @@ def replica_sequence():
         for _ in range(unstruck):
             alternate(mode)
         for bitline in REPLICA_BITLINES[mode]:
-            for after in ("pre_n", "wl15"):
+            for after in ("pre_n", "wl"):
                 alternate(mode, measure=True, strike=[replica_strike(bitline, after)])
     for operation in operations:
         operation["window_ns"] = TIMING_WINDOW_NS
@@ -318,9 +379,8 @@ def replica_sequence():
 
 def main():
     signals = stimulus.SIGNALS
-    write_strike_bench("strike", "40 and 100 fC strikes in hold on the far column", hold_sequence(), signals)
-    write_strike_bench("strike_access", "40 fC strikes on the far row while its wordline is open",
-                       access_sequence(), signals)
+    write_strike_bench("strike", "40 and 100 fC strikes in hold and with the wordline open", strike_sequence(),
+                       signals)
     write_strike_bench("strike_replica", "40 fC strikes on the replica bitlines", replica_sequence(),
                        signals + ["xdut.rdone"])
 

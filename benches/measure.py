@@ -120,8 +120,9 @@ def vector(signals, name):
 # FIGURES
 
 def supply(signals):
+    """VPWR once it has settled; the power-up bench ramps it from 0 V."""
     values = vector(signals, "vpwr")
-    return sum(values) / len(values)
+    return max(values)
 
 
 def read_errors(signals, cycles, vdd):
@@ -169,8 +170,8 @@ def access_times(signals, cycles, vdd):
     return found
 
 
-def splits(signals, cycles, vdd, column=15):
-    """|BL - BLB| of the far column when SAE passes 50%, per measured read of that column."""
+def sense_edges(signals, cycles, vdd, column=15):
+    """(cycle, SAE rising at 50%) for each measured read of the far column's address."""
     time = signals["time"]
     found = []
     for cycle in cycles:
@@ -180,6 +181,15 @@ def splits(signals, cycles, vdd, column=15):
         sense = crossing(time, vector(signals, "xdut.sae"), vdd / 2, True, edge, edge + cycle["period_ns"] * 1e-9)
         if sense is None:
             raise MeasureError(f"no SAE in the read at {cycle['clock_ns']} ns")
+        found.append((cycle, sense))
+    return found
+
+
+def splits(signals, cycles, vdd, column=15):
+    """|BL - BLB| of the far column when SAE passes 50%, per measured read of that column."""
+    time = signals["time"]
+    found = []
+    for cycle, sense in sense_edges(signals, cycles, vdd, column):
         split = value_at(time, vector(signals, f"xdut.bl{column}"), sense) - \
             value_at(time, vector(signals, f"xdut.blb{column}"), sense)
         found.append((cycle["mode"], abs(split)))
@@ -187,7 +197,7 @@ def splits(signals, cycles, vdd, column=15):
 
 
 def wordline_gaps(signals, cycles, vdd, row=15):
-    """Far wordline falling at 50% to PRE_N falling at 50%, per access of the far row."""
+    """Wordline of the far row falling at 50% to PRE_N falling at 50%, per access of that row."""
     time = signals["time"]
     found = []
     for cycle in cycles:
@@ -195,14 +205,30 @@ def wordline_gaps(signals, cycles, vdd, row=15):
             continue
         edge = clock_edge(signals, cycle, vdd)
         end = edge + cycle["period_ns"] * 1e-9
-        rise = crossing(time, vector(signals, f"xdut.wl{row}"), vdd / 2, True, edge, end)
-        fall = rise and crossing(time, vector(signals, f"xdut.wl{row}"), vdd / 2, False, rise, end)
+        wordline = vector(signals, f"xdut.wl{row}_{cycle['column']}")
+        rise = crossing(time, wordline, vdd / 2, True, edge, end)
+        fall = rise and crossing(time, wordline, vdd / 2, False, rise, end)
         if fall is None:
-            raise MeasureError(f"WL{row} does not pulse in the access at {cycle['clock_ns']} ns")
+            raise MeasureError(f"WL{row}_{cycle['column']} does not pulse in the access at {cycle['clock_ns']} ns")
         precharge = crossing(time, vector(signals, "xdut.pre_n"), vdd / 2, False, rise, end)
         if precharge is None:
             raise MeasureError(f"PRE_N does not fall in the access at {cycle['clock_ns']} ns")
         found.append(precharge - fall)
+    return found
+
+
+def bitline_dips(signals, cycles, vdd, column=15):
+    """How far the higher bitline of the far column sits below VPWR, lowest point from
+    SAE at 50% to 0.5 ns later, per measured read of that column. Kickback from the
+    sense amplifier and the mux turning off show here."""
+    time = signals["time"]
+    found = []
+    for _, sense in sense_edges(signals, cycles, vdd, column):
+        true, complement = vector(signals, f"xdut.bl{column}"), vector(signals, f"xdut.blb{column}")
+        high = true if value_at(time, true, sense) > value_at(time, complement, sense) else complement
+        start, stop = bisect_left(time, sense), bisect_left(time, sense + 0.5e-9)
+        lowest = min([value_at(time, high, sense)] + high[start:stop])
+        found.append(vdd - lowest)
     return found
 
 
@@ -244,7 +270,16 @@ def figures(bench, plan, signals, storage):
         for mode in ("fast", "margin"):
             result[f"access_{mode}_ns"] = max(value for kind, value in times if kind == mode) * 1e9
             result[f"split_{mode}_mv"] = min(value for kind, value in split if kind == mode) * 1e3
+        # Each margin read against every fast one, so the worst pair is judged.
+        result["margin_later_ns"] = (min(value for kind, value in times if kind == "margin")
+                                     - result["access_fast_ns"] * 1e-9) * 1e9
+        result["margin_wider_mv"] = (result["split_margin_mv"]
+                                     - max(value for kind, value in split if kind == "fast") * 1e3)
+        result["bitline_dip_mv"] = max(bitline_dips(signals, cycles, vdd)) * 1e3
         result["energy_fast_pj"] = max(read_energy(signals, cycles, vdd))
+    if bench == "power_up":
+        first = cycles[0]["clock_ns"] * 1e-9
+        result["pre_n_first_edge_mv"] = value_at(signals["time"], vector(signals, "xdut.pre_n"), first) * 1e3
     if any(cycle["row"] == 15 for cycle in cycles):
         result["wl_pre_gap_ns"] = min(wordline_gaps(signals, cycles, vdd)) * 1e9
     return result

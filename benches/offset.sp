@@ -49,7 +49,7 @@ CDOUT dout 0 10f
 Xsplit_load split 0 0 vpwr vpwr split_n sky130_fd_sc_hd__inv_1
 CSPLIT split 0 12f
 
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+.ic v(xdut.xlatch.x1)=0 v(xdut.xlatch.x2)={vdd} v(xdut.xlatch.x3)=0 v(xdut.xlatch.x4)={vdd} v(dout)=0
 .ic v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
 .save v(dout)

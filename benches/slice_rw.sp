@@ -74,7 +74,7 @@ CSPLIT split 0 12f
 * INITIAL STATE
 * Every cell holds 0, which the far cell's first write must overturn.
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
-.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+.ic v(xdut.xlatch.x1)=0 v(xdut.xlatch.x2)={vdd} v(xdut.xlatch.x3)=0 v(xdut.xlatch.x4)={vdd} v(dout)=0
 .ic v(xcell0.x1)=0 v(xcell0.x3)=0 v(xcell0.x2)={vdd} v(xcell0.x4)={vdd}
 .ic v(xcell1.x1)=0 v(xcell1.x3)=0 v(xcell1.x2)={vdd} v(xcell1.x4)={vdd}
 .ic v(xcell2.x1)=0 v(xcell2.x3)=0 v(xcell2.x2)={vdd} v(xcell2.x4)={vdd}

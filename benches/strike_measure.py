@@ -9,10 +9,18 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-EDGES = {"wl15": "xdut.wl15", "pre_n": "xdut.pre_n"}
-SHIFT_NAMES = {"wl15": "wl_shift", "pre_n": "pre_shift"}
-LABELS = {"wl15": "wl", "pre_n": "pre_n"}
-SHIFTS = "strike_shifts.txt"
+from make_strike import TIMING, strike_seconds  # noqa: E402
+
+LABELS = {"wl": "wl", "pre_n": "pre_n"}
+
+
+def wordline(cycle):
+    """The far row's wordline at the cycle's column address."""
+    return f"xdut.wl{cycle['row']}_{cycle['column']}"
+
+
+def reference(cycle, after):
+    return wordline(cycle) if after == "wl" else "xdut.pre_n"
 
 
 def rising_edge(signals, cycle, name, vdd):
@@ -26,8 +34,17 @@ def rising_edge(signals, cycle, name, vdd):
     return found
 
 
-def read_shifts(path):
-    """Shifts of the timed strikes that the deck measured, in seconds, by reference edge."""
+def falling_edge(signals, cycle, name, vdd, after):
+    time = signals["time"]
+    found = measure.crossing(time, measure.vector(signals, name), vdd / 2, False, after,
+                             measure.clock_edge(signals, cycle, vdd) + cycle["period_ns"] * 1e-9)
+    if found is None:
+        raise MeasureError(f"{name} does not fall in the cycle at {cycle['clock_ns']} ns")
+    return found
+
+
+def read_timing(path, strikes):
+    """Edges that the deck measured and placed its strikes from, in seconds, by name."""
     values = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip():
@@ -37,20 +54,22 @@ def read_shifts(path):
             values[name.strip()] = float(number)
         except ValueError:
             raise MeasureError(f"{path}: no name = number in {line!r}") from None
-    missing = [name for name in SHIFT_NAMES.values() if name not in values]
+    needed = {f"{edge}_{strike['kind']}" for strike in strikes if strike["after"] for edge in ("rise", "width", "pre")}
+    missing = sorted(needed - set(values))
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return {after: values[name] for after, name in SHIFT_NAMES.items()}
+    return values
 
 
-def strike_time(strike, shifts):
-    return strike["time_ns"] * 1e-9 + (shifts[strike["after"]] if strike["after"] else 0.0)
+def strike_time(strike, timing):
+    return strike_seconds(strike, timing)
 
 
 # HOLD STRIKES
 
-def hold_upsets(signals, cycles, vdd):
-    """Read bits changed after the hold strikes, for each charge."""
+def upsets(signals, cycles, vdd):
+    """Read bits wrong, for each charge, in the reads during and after the strikes of
+    that charge, in hold and with the wordline open."""
     result = {}
     for charge in (40, 100):
         group = [cycle for cycle in cycles if cycle["op"] == "read" and cycle.get("charge_fc") == charge]
@@ -62,59 +81,69 @@ def hold_upsets(signals, cycles, vdd):
 
 # STRIKES WHILE THE WORDLINE IS OPEN
 
-def strike_offsets(signals, plan, vdd, after, shifts):
+def strike_offsets(signals, plan, vdd, after, timing):
     """Each strike time minus the rise of its reference edge in the struck cycle, in seconds."""
     cycles = plan["cycles"]
     offsets = []
     for strike in plan["strikes"]:
         if strike["after"] != after:
             continue
-        edge = rising_edge(signals, cycles[strike["cycle"]], EDGES[after], vdd)
-        offsets.append(strike_time(strike, shifts) - edge)
+        cycle = cycles[strike["cycle"]]
+        offsets.append(strike_time(strike, timing) - rising_edge(signals, cycle, reference(cycle, after), vdd))
     if not offsets:
         raise MeasureError(f"no strike follows {after}")
     return offsets
 
 
-def strikes_outside_wordline(signals, plan, vdd, shifts):
-    """Strikes meant for an open wordline that landed with WL15 below half VPWR."""
-    time, wordline = signals["time"], measure.vector(signals, EDGES["wl15"])
-    return sum(1 for strike in plan["strikes"] if strike["after"] == "wl15"
-               and measure.value_at(time, wordline, strike_time(strike, shifts)) < vdd / 2)
-
-
-def access_figures(signals, plan, vdd, shifts):
+def pulse_fractions(signals, plan, vdd, timing):
+    """Where each wordline strike landed in its own access's wordline pulse, from 0 at
+    its rise to 1 at its fall, both at half VPWR."""
     cycles = plan["cycles"]
-    struck = [cycles[number] for number in sorted({strike["cycle"] for strike in plan["strikes"]})]
-    readbacks = [cycle for cycle in cycles if cycle.get("readback")]
-    if not readbacks:
-        raise MeasureError("no read back after the strikes")
-    offsets = strike_offsets(signals, plan, vdd, "wl15", shifts)
-    return {"upsets_access": measure.read_errors(signals, readbacks, vdd),
-            "struck_read_errors": measure.read_errors(signals, struck, vdd),
-            "strike_after_wl_min_ns": min(offsets) * 1e9,
-            "strike_after_wl_max_ns": max(offsets) * 1e9,
-            "strikes_wl_low": strikes_outside_wordline(signals, plan, vdd, shifts),
-            "strike_shift_wl_ns": shifts["wl15"] * 1e9}
+    fractions = []
+    for strike in plan["strikes"]:
+        if strike["after"] != "wl":
+            continue
+        cycle = cycles[strike["cycle"]]
+        rise = rising_edge(signals, cycle, wordline(cycle), vdd)
+        fall = falling_edge(signals, cycle, wordline(cycle), vdd, rise)
+        fractions.append((strike_time(strike, timing) - rise) / (fall - rise))
+    if not fractions:
+        raise MeasureError("no strike follows the wordline")
+    return fractions
+
+
+def strikes_outside_wordline(signals, plan, vdd, timing):
+    """Strikes meant for an open wordline that landed with it below half VPWR."""
+    time, cycles = signals["time"], plan["cycles"]
+    return sum(1 for strike in plan["strikes"] if strike["after"] == "wl"
+               and measure.value_at(time, measure.vector(signals, wordline(cycles[strike["cycle"]])),
+                                    strike_time(strike, timing)) < vdd / 2)
+
+
+def access_figures(signals, plan, vdd, timing):
+    fractions = pulse_fractions(signals, plan, vdd, timing)
+    return {"strike_fraction_min": min(fractions),
+            "strike_fraction_max": max(fractions),
+            "strikes_wl_low": strikes_outside_wordline(signals, plan, vdd, timing)}
 
 
 # REPLICA STRIKES
 
 def rdone_delays(signals, cycles, vdd):
-    """WL15 to RDONE, both rising at 50%, for each read, as (cycle number, mode, seconds).
+    """Wordline to RDONE, both rising at 50%, for each read, as (cycle number, mode, seconds).
 
-    Timing from WL15 leaves out the shift of up to 10 ps that the finer timestep of a
-    struck read gives the edges before the strike."""
+    Timing from the wordline leaves out the shift of up to 10 ps that the finer
+    timestep of a struck read gives the edges before the strike."""
     found = []
     for number, cycle in enumerate(cycles):
         if cycle["op"] == "read":
-            delay = rising_edge(signals, cycle, "xdut.rdone", vdd) - rising_edge(signals, cycle, "xdut.wl15", vdd)
+            delay = rising_edge(signals, cycle, "xdut.rdone", vdd) - rising_edge(signals, cycle, wordline(cycle), vdd)
             found.append((number, cycle["mode"], delay))
     return found
 
 
 def rdone_shifts(signals, plan, vdd):
-    """WL15 to RDONE of each struck read minus the longest unstruck one in the same mode.
+    """Wordline to RDONE of each struck read minus the longest unstruck one in the same mode.
 
     A negative shift is an RDONE earlier than in any unstruck read of that mode."""
     struck = {strike["cycle"] for strike in plan["strikes"]}
@@ -132,28 +161,26 @@ def rdone_shifts(signals, plan, vdd):
     return shifts
 
 
-def replica_figures(signals, plan, vdd, shifts):
+def replica_figures(signals, plan, vdd, timing):
     moves = rdone_shifts(signals, plan, vdd)
     result = {"errors": measure.read_errors(signals, plan["cycles"], vdd),
               "rdone_shift_min_ns": min(moves) * 1e9,
               "rdone_shift_max_ns": max(moves) * 1e9}
-    for after in EDGES:
-        offsets = strike_offsets(signals, plan, vdd, after, shifts)
-        result[f"strike_shift_{LABELS[after]}_ns"] = shifts[after] * 1e9
-        result[f"strike_after_{LABELS[after]}_min_ns"] = min(offsets) * 1e9
-        result[f"strike_after_{LABELS[after]}_max_ns"] = max(offsets) * 1e9
+    for after, label in LABELS.items():
+        offsets = strike_offsets(signals, plan, vdd, after, timing)
+        result[f"strike_after_{label}_min_ns"] = min(offsets) * 1e9
+        result[f"strike_after_{label}_max_ns"] = max(offsets) * 1e9
     return result
 
 
-def figures(bench, plan, signals, storage, shifts=None):
+def figures(bench, plan, signals, storage, timing=None):
     cycles = plan["cycles"]
     vdd = measure.supply(signals)
     if bench == "strike":
-        result = hold_upsets(signals, cycles, vdd)
-    elif bench == "strike_access":
-        result = access_figures(signals, plan, vdd, shifts)
+        result = upsets(signals, cycles, vdd)
+        result.update(access_figures(signals, plan, vdd, timing))
     elif bench == "strike_replica":
-        result = replica_figures(signals, plan, vdd, shifts)
+        result = replica_figures(signals, plan, vdd, timing)
     else:
         raise MeasureError(f"unknown bench {bench}")
     result["midrail_nodes"] = measure.midrail_nodes(storage, cycles, vdd)
@@ -161,13 +188,13 @@ def figures(bench, plan, signals, storage, shifts=None):
 
 
 def compute(bench, plan, signals, storage, folder):
-    timed = any(strike["after"] for strike in plan.get("strikes", []))
-    shifts = read_shifts(folder / SHIFTS) if timed else None
-    return figures(bench, plan, signals, storage, shifts)
+    strikes = plan.get("strikes", [])
+    timing = read_timing(folder / TIMING, strikes) if any(strike["after"] for strike in strikes) else None
+    return figures(bench, plan, signals, storage, timing)
 
 
 def main(argv=None):
-    return measure.run(argv, "strike_measure", compute, ["strike", "strike_access", "strike_replica"])
+    return measure.run(argv, "strike_measure", compute, ["strike", "strike_replica"])
 
 
 if __name__ == "__main__":

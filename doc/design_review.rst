@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added the three cases at the end (R2-1 to R2-3).
+The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added three cases (R2-1 to R2-3). The first cut was then read as built, with short runs of its own (R3-1 to R3-13), and the revised plan once more by a fresh reader (D-1 to D-6).
 
 "Project row" means a row of our own in ``signoff/noodice.toml``. Status of each row (met, unmet, not built) is kept in ``signoff/pending`` and in the results table of the README.
 
@@ -99,3 +99,98 @@ The plan was reviewed before design by readers who had no part in it. They worke
      - An asynchronous reset of the address registers during a write moves the open wordline to row 0.
      - Address, column, data and mode registers clear synchronously. RST_N clears only the request flop at once.
      - Sequencer self-checking Icarus bench (RA holds through RST_N during an access).
+   * - R3-1
+     - serious
+     - Gate delays and not the replica set the sense timing. Every bitline of the row swung to ground, margin mode added under 0.1 ns, and a read cost 6.09 pJ.
+     - Wordlines divided by column address, so a read opens only the four columns of its word. One replica wordline for each tap, each a copy of a column enable and a row driver. The detectors' NOR (DONE_N) closes the wordline in the decoder's column enables and fires SAE, four and five gates on. The margin tap is one replica cell against more than a column's load.
+     - ``read``: project rows split_fast, margin_later and margin_wider and the locked read_energy, every corner; ``decoder``: done_to_wl_ns and done_to_rwl_ns printed. margin_wider and read_energy stay in ``signoff/pending`` (see Design failures, Macro).
+   * - R3-2
+     - serious
+     - The sense amplifier was a double-tail latch, not the StrongARM that the specification names.
+     - StrongARM latch: eight 1.0 x 0.5 um input fingers in ABBA BAAB, 5.0 um tail, latch NMOS 4.0 x 0.25 um, latch PMOS 1.0 x 0.15 um, reset and equaliser PMOS 0.84 x 0.3 um.
+     - ``offset`` (sa_offset_sigma, 40 samples at tt); ``slice_sense`` (project row slice_decision_time, 0.3 ns, every corner).
+   * - R3-3
+     - serious
+     - The access latch had no reset. A read whose sense amplifiers never split left precharge off for good, and RST_N could not clear it with CLK stopped.
+     - RST_N resets the access latch at once, and the read and fast flags are cleared by it asynchronously. SAE needs the access active. The sense interlock also ends after a timeout of four long-channel inverters, longer than the slowest decision and SPLIT.
+     - ``power_up`` (rows power_up_precharge and power_up_errors); ``reset_write`` (RST_N 1.4 ns and 0.7 ns after CLK, then reads of other rows of the same column); ``replica_timeout`` (SPLIT held low, rows timeout_ends_read and timeout_next_read).
+   * - R3-4
+     - serious
+     - The strike row counted hold strikes only. With the wordline open, 40 fC on a 1-node flipped far-row cells at sf_cold.
+     - The strike bench strikes every node of far-row cells holding 0 and 1 at 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write, at 40 and 100 fC, and the locked figures count them. The cell's restoring PMOS is 1.26 x 0.18 um and its access devices 0.64 um.
+     - ``strike`` (strike_40fc, strike_100fc, strike_wordline_open, strike_pulse_early, strike_pulse_late); ``cell_strike_access``, ``cell_write_margin``, ``leakage``.
+   * - R3-5
+     - serious
+     - Storage outside the cells was plain CMOS: 40 fC on a DOUT latch node inverted a read value.
+     - DICE DOUT latch with set and reset stacks that conduct only while SAE is high, one driver for each forced node and DOUT through a guard gate. The access latch and the RDONE chain are not struck yet.
+     - ``latch_strike`` (every latch, stack and driver node, SET_N and RESET_N, in hold and in a read, every corner). Strikes on the access latch and the RDONE chain are listed in ``signoff/pending``.
+   * - R3-6
+     - minor
+     - Sense-amplifier kickback pulled the isolated data line and the high bitline down.
+     - The read bench prints the dip of the high bitline below VPWR from SAE to 0.5 ns later.
+     - ``read`` (bitline_dip_mv, printed).
+   * - R3-7
+     - medium
+     - No bench wrote a word whose bits differ.
+     - The read bench writes and reads 0101 and 1010 in both modes.
+     - ``read`` (read_errors).
+   * - R3-8
+     - medium
+     - Some checker reads could not show an error, because DOUT already held the expected word.
+     - Each pass of a checker reads its last word once more before its first measured read.
+     - ``checker_fast``, ``checker_margin``, ``array_p0`` to ``array_p3``.
+   * - R3-9
+     - medium
+     - The code that picks the worst figure was untested.
+     - Tests of the read figures with unequal values in both orders, one slow DOUT bit, margin reads that the energy skips and a read of another column.
+     - ``tests/test_measure.py`` (ReadFigures).
+   * - R3-10
+     - medium
+     - RDONE, SPLIT0 to SPLIT3, RA and other inter-block nets had no wire estimate, and READY was matched to an undrawn predecode wire.
+     - An estimate on every inter-block net in the top and the decoder; the predecode wires carry 9.6 fF and READY is matched to them.
+     - ``decoder``, ``read``.
+   * - R3-11
+     - minor
+     - The flow's input delay had no minimum and the reset arcs of the request flop were not timed.
+     - Not done yet: the flow script is unchanged.
+     - ``flow`` (flow_slack, met without these settings); listed in ``signoff/pending``.
+   * - R3-12
+     - minor
+     - The planned FAST_TAP fault failed no row, and the logic fault could not be planted as written.
+     - The faults are restated: the cell's wrong-neighbour NMOS and the layout finger's gate. The FAST_TAP and RDONE faults need the model and the logic bench.
+     - ``[[fault]]`` in ``signoff/parts/cell.toml``; the others are listed in ``signoff/pending``.
+   * - R3-13
+     - minor
+     - The README called read access and offset met, though the specification states both on the extracted slice.
+     - Every figure says schematic or extracted and names its run.
+     - README.
+   * - D-1
+     - serious
+     - A StrongARM with a 4.0 x 0.5 um latch PMOS decides too slowly at fs_hot.
+     - The latch PMOS stays 1.0 x 0.15 um; the offset came from the reset PMOS and the input fingers instead.
+     - ``slice_sense`` at fs_hot and ss_cold (0.277 and 0.286 ns).
+   * - D-2
+     - serious
+     - Weaker access devices would break the write at the weak-write corner.
+     - Access devices sized for the write first (0.64 um), with a DC write-margin row. The kit's sf corner is fast NMOS and slow PMOS, so the weak write is fs_hot.
+     - ``cell_write_margin`` (every corner, 20 samples at tt), ``cell_write``.
+   * - D-3
+     - serious
+     - Closing the wordline sooner alone cannot meet the read energy.
+     - Wordlines divided by column address and one replica wordline a tap, with the energy budget by block recorded. The read still costs 5.40 pJ at tt (CI run of commit d50b1c8), and the row stays open.
+     - ``read`` (read_energy); energy budget by block in Design failures, Macro.
+   * - D-4
+     - serious
+     - A DICE DOUT latch set through one inverter a side is written by one strike.
+     - A driver for each forced node, each a NOR with the opposite driver of its pair, stacks gated by SAE, guard gate on DOUT.
+     - ``latch_strike``.
+   * - D-5
+     - serious
+     - A sense-finger fault moves the offset too little, and a whole-finger swap passes LVS.
+     - The circuit fault is in dice_cell; the layout fault moves one finger's gate and keeps its drain.
+     - ``[[fault]]`` entries in ``signoff/parts/cell.toml`` and, with the drawn slice, ``signoff/col_slice.toml``.
+   * - D-6
+     - moderate
+     - A strike at a fixed delay after the wordline can land on a closed wordline.
+     - Strikes at 20% and 80% of the wordline pulse that each deck measures in its first accesses; a row counts strikes that landed with the wordline below half VPWR.
+     - ``strike`` (strike_wordline_open, strike_pulse_early, strike_pulse_late).

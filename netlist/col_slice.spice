@@ -12,7 +12,7 @@ xwrite DL DLB DIN WDEN VPWR VGND write_driver
 
 * SENSE AND OUTPUT
 xsense DL DLB SAE PRE_N set_n reset_n VPWR VGND sense_amp
-xlatch set_n reset_n DOUT SPLIT VPWR VGND dout_latch
+xlatch set_n reset_n SAE DOUT SPLIT VPWR VGND dout_latch
 
 * WIRE-LOAD ESTIMATES
 * Plain capacitors for 20 um of metal at 0.15 fF/um, removed once the slice is extracted.

@@ -1,99 +1,108 @@
 * REPLICA TIMING PATH
 
-* One replica bitline. Each replica cell copies the read path of dice_cell (two
-* access devices, each in series with a pull-down held on), so the bitline falls at
-* the rate of a real column that carries its data line too. The cells that the
-* replica does not use stay as off access devices, so the junctions match a column.
-.subckt replica_path6 RBL RWL VPWR VGND
-Xcell0 RBL RWL VPWR VGND replica_cell
-Xcell1 RBL RWL VPWR VGND replica_cell
-Xcell2 RBL RWL VPWR VGND replica_cell
-Xcell3 RBL RWL VPWR VGND replica_cell
-Xcell4 RBL RWL VPWR VGND replica_cell
-Xcell5 RBL RWL VPWR VGND replica_cell
-Xidle RBL VGND VGND VGND sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 10 idle cells, two access junctions each
-.ends replica_path6
-
-.subckt replica_path2 RBL RWL VPWR VGND
-Xcell0 RBL RWL VPWR VGND replica_cell
-Xcell1 RBL RWL VPWR VGND replica_cell
-Xidle RBL VGND VGND VGND sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 $ 14 idle cells
-.ends replica_path2
-
+* Each replica cell copies the read path of dice_cell: two access devices, each in
+* series with a pull-down that is held on.
 .subckt replica_cell RBL RWL VPWR VGND
-XA1 RBL RWL n1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ access, as dice_cell
+XA1 RBL RWL n1 VGND sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ access, as dice_cell
 XN1 n1 VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-down, as dice_cell
-XA3 RBL RWL n3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3 RBL RWL n3 VGND sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XN3 n3 VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends replica_cell
 
-* Load of a column beyond its cells: precharge junctions and the wire. The data
-* line is left out because the tap fires long before the split matters, and every
-* replica bitline swings fully in each access.
-.subckt replica_load RBL PRE_N VPWR VGND
+* Fast tap bitline: one cell against a fraction of the selected column's load with
+* its data line, so it fires early in the bitline's fall.
+.subckt replica_fast RBL RWL PRE_N VPWR VGND
+Xcell0 RBL RWL VPWR VGND replica_cell
 XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the column precharge
-XPE RBL VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equaliser and mux junctions, held off
-Cwire RBL VGND 9.6f $ estimate, 64 um bitline
-.ends replica_load
+XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_fast_w} l=1.0 ad=0 as=0 pd=0 ps=0 $ gate capacitor, ratio to the column sets the fast split
+.ends replica_fast
 
-.subckt replica RWL PCH_REQ FAST_TAP SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N RDONE SAE VPWR VGND
+* Margin tap bitline: one cell against most of the selected column's load, so it
+* fires after the bitline being read has moved well past the fast tap's split.
+.subckt replica_margin RBL RWL PRE_N VPWR VGND
+Xcell0 RBL RWL VPWR VGND replica_cell
+XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the column precharge
+XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_margin_w} l=2.5 ad=0 as=0 pd=0 ps=0 $ gate capacitor, ratio to the column sets the margin delay
+.ends replica_margin
+
+.subckt replica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE
++ VPWR VGND
+.param cap_fast_w=0.5 cap_margin_w=16.0
 
 * FAST TAP, TWO BITLINES
-Xfast_a rbl_fa RWL VPWR VGND replica_path6
-Xfast_a_load rbl_fa PRE_N VPWR VGND replica_load
-Xfast_b rbl_fb RWL VPWR VGND replica_path6
-Xfast_b_load rbl_fb PRE_N VPWR VGND replica_load
+Xfast_a rbl_fa RWL_FAST PRE_N VPWR VGND replica_fast
+Xfast_b rbl_fb RWL_FAST PRE_N VPWR VGND replica_fast
 
 * MARGIN TAP, TWO BITLINES
-Xmargin_a rbl_ma RWL VPWR VGND replica_path2
-Xmargin_a_load rbl_ma PRE_N VPWR VGND replica_load
-Xmargin_b rbl_mb RWL VPWR VGND replica_path2
-Xmargin_b_load rbl_mb PRE_N VPWR VGND replica_load
+Xmargin_a rbl_ma RWL_MARGIN PRE_N VPWR VGND replica_margin
+Xmargin_b rbl_mb RWL_MARGIN PRE_N VPWR VGND replica_margin
 
-* REPLICA WORDLINE PADDING
-* The replica cells carry 32 access gates; a real wordline has 64.
-Xrwl_pad VGND RWL VGND VGND sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46 $ 32 access gates
-Crwl RWL VGND 12f $ estimate, 80 um wordline
+* REPLICA WORDLINE LOADS
+* Each replica wordline is padded to the 16 access gates and the wire of a real one;
+* its two cells carry four.
+Xrwl_fast_pad VGND RWL_FAST VGND VGND sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=0 as=0 pd=0 ps=0 $ 12 access gates
+Xrwl_margin_pad VGND RWL_MARGIN VGND VGND sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=0 as=0 pd=0 ps=0
+Crwl_fast RWL_FAST VGND 12f $ estimate, 80 um wordline
+Crwl_margin RWL_MARGIN VGND 12f
 
 * DETECTORS
 * A NOR of the two bitlines of a tap fires only when both have fallen, so one
-* struck bitline can make RDONE late but never early.
+* struck bitline can make the access late but never early. Only the chosen tap's
+* wordline rises, so the taps need no select.
 Xdet_fast rbl_fa rbl_fb done_fast VPWR VGND nor2 wn=0.42 wp=1.68
 Xdet_margin rbl_ma rbl_mb done_margin VPWR VGND nor2 wn=0.42 wp=1.68
-
-* TAP SELECT
-Xfast_n FAST_TAP fast_n VPWR VGND inv
-Xsel_fast FAST_TAP done_fast sel_fast_n VPWR VGND nand2
-Xsel_margin fast_n done_margin sel_margin_n VPWR VGND nand2
-Xrdone_n sel_fast_n sel_margin_n rdone_int VPWR VGND nand2
-Xrdone_1 rdone_int rdone_1 VPWR VGND inv wn=0.84 wp=1.68
-Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 $ sequencer reset, decoder and SAE gate
+Xdone_n done_fast done_margin DONE_N VPWR VGND nor2 wn=1.68 wp=3.36 $ four column and two tap gates, the write enable and 40 um
+Cdone_n DONE_N VGND 6f $ estimate, 40 um to the decoder
+Xdone DONE_N done VPWR VGND inv wn=1.26 wp=2.52 lp=0.18 $ SAE gate and the RDONE chain, first in the SAE path
+Xrdone_1 done rdone_1 VPWR VGND inv wn=0.84 wp=1.68
+Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 lp=0.18 $ sequencer reset and end of access
 
 * SENSE ENABLE
-Xsae_n RDONE SAE_EN sae_n VPWR VGND nand2 wn=1.26 wp=1.26
-Xsae sae_n SAE VPWR VGND inv wn=2.52 wp=5.04 $ four sense-amplifier tails, mux gating and 80 um
+* Only while an access is active, so a reset or a late bitline cannot fire it. The
+* read and active terms are ready long before the detector, so done meets a NAND2.
+Xsense_en_n SAE_EN active sense_en_n VPWR VGND nand2
+Xsense_en sense_en_n sense_en VPWR VGND inv
+Xsae_n done sense_en sae_n VPWR VGND nand2 wn=2.52 wp=1.68 $ fast fall into the 12.6 um SAE driver
+Xsae sae_n SAE VPWR VGND inv wn=4.2 wp=8.4 lp=0.18 $ four sense amplifiers and DOUT latches, mux gating and 80 um, about 150 fF
 Csae SAE VGND 12f $ estimate, 80 um across the slices
 
+* SENSE TIMEOUT
+* Ends a read whose sense amplifiers never split. Long-channel inverters make a
+* delay longer than the slowest decision and DOUT latch SPLIT (0.8 ns at ss_cold)
+* at every corner, at little charge, and the chain restarts with every SAE.
+Xtimeout_1 SAE timeout_1 VPWR VGND slow_inv
+Xtimeout_2 timeout_1 timeout_2 VPWR VGND slow_inv
+Xtimeout_3 timeout_2 timeout_3 VPWR VGND slow_inv
+Xtimeout_4 timeout_3 timeout_4 VPWR VGND slow_inv
+Xtimeout_n timeout_4 timeout_n VPWR VGND inv
+
 * END OF ACCESS
-* The precharge may return only once RDONE has fired, the far end of the replica
-* wordline is below the NMOS threshold and, in a read, every sense amplifier has split.
-Xrwl_low RWL rwl_low VPWR VGND inv wn=1.68 wp=0.42 $ skewed low, output high only below about Vtn
+* The precharge may return only once RDONE has fired, the far ends of both replica
+* wordlines are below the NMOS threshold and, in a read, every sense amplifier has
+* split or the timeout has passed.
+Xrwl_low RWL_FAST RWL_MARGIN rwl_low VPWR VGND nor2 wn=1.68 wp=0.84 $ skewed low, output high only below about Vtn
 Xsplit_n SPLIT0 SPLIT1 SPLIT2 SPLIT3 split_n VPWR VGND nand4
-Xsensed SAE_EN split_n sensed VPWR VGND nand2
+Xsensed SAE_EN split_n timeout_n sensed VPWR VGND nand3
 Xend_n RDONE rwl_low sensed end_n VPWR VGND nand3
 Xend end_n end VPWR VGND inv
 
 * ACCESS LATCH
-* Set by PCH_REQ at the start of an access and reset at its end, so the precharge
-* stays off from the request until the interlocks above let it go.
+* Set by PCH_REQ at the start of an access and reset at its end or by RST_N, so the
+* precharge stays off from the request until the interlocks above let it go.
+Xreset RST_N reset VPWR VGND inv
 Xactive_n PCH_REQ active active_n VPWR VGND nor2
-Xactive end active_n active VPWR VGND nor2
+Xactive end active_n reset active VPWR VGND nor3
 
 * PRECHARGE DRIVER
 Xpre_1 active pre_1 VPWR VGND inv wn=0.84 wp=1.68
-Xpre_2 pre_1 pre_2 VPWR VGND inv wn=1.68 wp=3.36
+Xpre_2 pre_1 pre_2 VPWR VGND inv wn=1.68 wp=3.36 lp=0.18
 Xpre_3 pre_2 pre_3 VPWR VGND inv wn=1.68 wp=3.36
-Xpre pre_3 PRE_N VPWR VGND inv wn=2.52 wp=5.04 $ 64 precharge gates and 80 um
+Xpre pre_3 PRE_N VPWR VGND inv wn=2.52 wp=5.04 lp=0.18 $ 64 precharge gates and 80 um
 Cpre PRE_N VGND 12f $ estimate, 80 um across the slices
 
 .ends replica
+
+.subckt slow_inv A Y VPWR VGND
+XN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four of these outlast the latch's slowest SPLIT
+XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends slow_inv

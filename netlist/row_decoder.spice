@@ -1,6 +1,13 @@
 * ROW DECODER
 
-.subckt row_decoder RA0 RA1 RA2 RA3 ACT PRE_N RDONE WDEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL WDEN_G VPWR VGND
+* Wordlines are divided by column address: WLr_c opens the 16 cells of row r at
+* columns c, c+4, c+8 and c+12, which are the four bits of one word.
+.subckt row_decoder RA0 RA1 RA2 RA3 SEL0 SEL1 SEL2 SEL3 FAST_TAP ACT PRE_N DONE_N WDEN
++ WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
++ WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
++ WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
++ WL12_0 WL12_1 WL12_2 WL12_3 WL13_0 WL13_1 WL13_2 WL13_3 WL14_0 WL14_1 WL14_2 WL14_3 WL15_0 WL15_1 WL15_2 WL15_3
++ RWL_FAST RWL_MARGIN WDEN_G VPWR VGND
 
 * ADDRESS COMPLEMENTS
 Xra0_n RA0 ra0_n VPWR VGND inv
@@ -13,116 +20,120 @@ Xpa0_n ra0_n ra1_n pa0_n VPWR VGND nand2
 Xpa1_n RA0 ra1_n pa1_n VPWR VGND nand2
 Xpa2_n ra0_n RA1 pa2_n VPWR VGND nand2
 Xpa3_n RA0 RA1 pa3_n VPWR VGND nand2
-Xpa0 pa0_n pa0 VPWR VGND inv wn=0.84 wp=1.68 $ four NAND3 inputs and 20 um of wire
-Xpa1 pa1_n pa1 VPWR VGND inv wn=0.84 wp=1.68
-Xpa2 pa2_n pa2 VPWR VGND inv wn=0.84 wp=1.68
-Xpa3 pa3_n pa3 VPWR VGND inv wn=0.84 wp=1.68
+Xpa0 pa0_n pa0 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ four row gates and 64 um of wire
+Xpa1 pa1_n pa1 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xpa2 pa2_n pa2 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xpa3 pa3_n pa3 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Cpa0 pa0 VGND 9.6f $ estimate, 64 um along the decoder
+Cpa1 pa1 VGND 9.6f
+Cpa2 pa2 VGND 9.6f
+Cpa3 pa3 VGND 9.6f
 
 * PREDECODE, ROW BITS 3:2
 Xpb0_n ra2_n ra3_n pb0_n VPWR VGND nand2
 Xpb1_n RA2 ra3_n pb1_n VPWR VGND nand2
 Xpb2_n ra2_n RA3 pb2_n VPWR VGND nand2
 Xpb3_n RA2 RA3 pb3_n VPWR VGND nand2
-Xpb0 pb0_n pb0 VPWR VGND inv wn=0.84 wp=1.68
-Xpb1 pb1_n pb1 VPWR VGND inv wn=0.84 wp=1.68
-Xpb2 pb2_n pb2 VPWR VGND inv wn=0.84 wp=1.68
-Xpb3 pb3_n pb3 VPWR VGND inv wn=0.84 wp=1.68
+Xpb0 pb0_n pb0 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xpb1 pb1_n pb1 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xpb2 pb2_n pb2 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xpb3 pb3_n pb3 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Cpb0 pb0 VGND 9.6f $ estimate, 64 um along the decoder
+Cpb1 pb1 VGND 9.6f
+Cpb2 pb2 VGND 9.6f
+Cpb3 pb3 VGND 9.6f
 
 * MATCHED READY PATH
 * ACT leaves the sequencer with the row address, so it passes a copy of the slowest
-* predecode path (complement, NAND2, driver, one more inverter for polarity) to hold
-* the enable and the write driver until the new row and column have settled.
+* predecode path (complement, NAND2, driver and its wire, one more inverter for
+* polarity) to hold the enable until the new row and column have settled.
 Xready_1 ACT ready_1 VPWR VGND inv
 Xready_2 ready_1 ready_2 VPWR VGND inv
 Xready_3 ready_2 VPWR ready_3 VPWR VGND nand2
-Xready ready_3 ready VPWR VGND inv wn=0.84 wp=1.68
-Cready ready VGND 3f $ estimate, matches the predecode wire
+Xready ready_3 ready VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Cready ready VGND 9.6f $ estimate, matches the predecode wire
 
 * ENABLE
-* Rises only with PRE_N high (precharge off) and falls on RDONE, so the wordline
-* closes as soon as the replica has fired.
-Xrdone_n RDONE rdone_n VPWR VGND inv
-Xen_n ready PRE_N rdone_n en_n VPWR VGND nand3
-Xen_1 en_n en_1 VPWR VGND inv wn=0.84 wp=1.68
-Xen_2 en_1 en_2 VPWR VGND inv wn=1.26 wp=2.52
-Xen en_2 en VPWR VGND inv wn=2.52 wp=5.04 $ 17 NAND3 gates and 80 um
-Cen en VGND 12f $ estimate, 80 um along the decoder
+* Rises only with PRE_N high (precharge off).
+Xen_n ready PRE_N en_n VPWR VGND nand2
+Xen en_n en VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ six column and tap gates
+Cen en VGND 3f $ estimate, 20 um
+
+* COLUMN ENABLES
+* DONE_N comes straight from the replica detectors and is on the device next to the
+* output, so the wordline closes in the same few gates that make SAE.
+Xcen0_n DONE_N SEL0 en cen0_n VPWR VGND nand3 wn=1.68 wp=1.68 $ fast rise closes the wordline
+Xcen1_n DONE_N SEL1 en cen1_n VPWR VGND nand3 wn=1.68 wp=1.68
+Xcen2_n DONE_N SEL2 en cen2_n VPWR VGND nand3 wn=1.68 wp=1.68
+Xcen3_n DONE_N SEL3 en cen3_n VPWR VGND nand3 wn=1.68 wp=1.68
+Xcen0 cen0_n cen0 VPWR VGND inv wn=1.68 wp=3.36 $ 16 row gates and 64 um
+Xcen1 cen1_n cen1 VPWR VGND inv wn=1.68 wp=3.36
+Xcen2 cen2_n cen2 VPWR VGND inv wn=1.68 wp=3.36
+Xcen3 cen3_n cen3 VPWR VGND inv wn=1.68 wp=3.36
+Ccen0 cen0 VGND 9.6f $ estimate, 64 um along the decoder
+Ccen1 cen1 VGND 9.6f
+Ccen2 cen2 VGND 9.6f
+Ccen3 cen3 VGND 9.6f
 
 * ROWS
-Xrow0 pa0 pb0 en row0_n VPWR VGND nand3
-Xrow0_1 row0_n row0_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow0_2 row0_1 row0_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow0_3 row0_2 WL0 VPWR VGND inv wn=1.68 wp=3.36 $ 64 access gates and 80 um
-Xrow1 pa1 pb0 en row1_n VPWR VGND nand3
-Xrow1_1 row1_n row1_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow1_2 row1_1 row1_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow1_3 row1_2 WL1 VPWR VGND inv wn=1.68 wp=3.36
-Xrow2 pa2 pb0 en row2_n VPWR VGND nand3
-Xrow2_1 row2_n row2_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow2_2 row2_1 row2_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow2_3 row2_2 WL2 VPWR VGND inv wn=1.68 wp=3.36
-Xrow3 pa3 pb0 en row3_n VPWR VGND nand3
-Xrow3_1 row3_n row3_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow3_2 row3_1 row3_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow3_3 row3_2 WL3 VPWR VGND inv wn=1.68 wp=3.36
-Xrow4 pa0 pb1 en row4_n VPWR VGND nand3
-Xrow4_1 row4_n row4_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow4_2 row4_1 row4_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow4_3 row4_2 WL4 VPWR VGND inv wn=1.68 wp=3.36
-Xrow5 pa1 pb1 en row5_n VPWR VGND nand3
-Xrow5_1 row5_n row5_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow5_2 row5_1 row5_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow5_3 row5_2 WL5 VPWR VGND inv wn=1.68 wp=3.36
-Xrow6 pa2 pb1 en row6_n VPWR VGND nand3
-Xrow6_1 row6_n row6_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow6_2 row6_1 row6_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow6_3 row6_2 WL6 VPWR VGND inv wn=1.68 wp=3.36
-Xrow7 pa3 pb1 en row7_n VPWR VGND nand3
-Xrow7_1 row7_n row7_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow7_2 row7_1 row7_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow7_3 row7_2 WL7 VPWR VGND inv wn=1.68 wp=3.36
-Xrow8 pa0 pb2 en row8_n VPWR VGND nand3
-Xrow8_1 row8_n row8_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow8_2 row8_1 row8_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow8_3 row8_2 WL8 VPWR VGND inv wn=1.68 wp=3.36
-Xrow9 pa1 pb2 en row9_n VPWR VGND nand3
-Xrow9_1 row9_n row9_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow9_2 row9_1 row9_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow9_3 row9_2 WL9 VPWR VGND inv wn=1.68 wp=3.36
-Xrow10 pa2 pb2 en row10_n VPWR VGND nand3
-Xrow10_1 row10_n row10_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow10_2 row10_1 row10_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow10_3 row10_2 WL10 VPWR VGND inv wn=1.68 wp=3.36
-Xrow11 pa3 pb2 en row11_n VPWR VGND nand3
-Xrow11_1 row11_n row11_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow11_2 row11_1 row11_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow11_3 row11_2 WL11 VPWR VGND inv wn=1.68 wp=3.36
-Xrow12 pa0 pb3 en row12_n VPWR VGND nand3
-Xrow12_1 row12_n row12_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow12_2 row12_1 row12_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow12_3 row12_2 WL12 VPWR VGND inv wn=1.68 wp=3.36
-Xrow13 pa1 pb3 en row13_n VPWR VGND nand3
-Xrow13_1 row13_n row13_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow13_2 row13_1 row13_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow13_3 row13_2 WL13 VPWR VGND inv wn=1.68 wp=3.36
-Xrow14 pa2 pb3 en row14_n VPWR VGND nand3
-Xrow14_1 row14_n row14_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow14_2 row14_1 row14_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow14_3 row14_2 WL14 VPWR VGND inv wn=1.68 wp=3.36
-Xrow15 pa3 pb3 en row15_n VPWR VGND nand3
-Xrow15_1 row15_n row15_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrow15_2 row15_1 row15_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrow15_3 row15_2 WL15 VPWR VGND inv wn=1.68 wp=3.36
+Xrow0 pa0 pb0 cen0 cen1 cen2 cen3 WL0_0 WL0_1 WL0_2 WL0_3 VPWR VGND decoder_row
+Xrow1 pa1 pb0 cen0 cen1 cen2 cen3 WL1_0 WL1_1 WL1_2 WL1_3 VPWR VGND decoder_row
+Xrow2 pa2 pb0 cen0 cen1 cen2 cen3 WL2_0 WL2_1 WL2_2 WL2_3 VPWR VGND decoder_row
+Xrow3 pa3 pb0 cen0 cen1 cen2 cen3 WL3_0 WL3_1 WL3_2 WL3_3 VPWR VGND decoder_row
+Xrow4 pa0 pb1 cen0 cen1 cen2 cen3 WL4_0 WL4_1 WL4_2 WL4_3 VPWR VGND decoder_row
+Xrow5 pa1 pb1 cen0 cen1 cen2 cen3 WL5_0 WL5_1 WL5_2 WL5_3 VPWR VGND decoder_row
+Xrow6 pa2 pb1 cen0 cen1 cen2 cen3 WL6_0 WL6_1 WL6_2 WL6_3 VPWR VGND decoder_row
+Xrow7 pa3 pb1 cen0 cen1 cen2 cen3 WL7_0 WL7_1 WL7_2 WL7_3 VPWR VGND decoder_row
+Xrow8 pa0 pb2 cen0 cen1 cen2 cen3 WL8_0 WL8_1 WL8_2 WL8_3 VPWR VGND decoder_row
+Xrow9 pa1 pb2 cen0 cen1 cen2 cen3 WL9_0 WL9_1 WL9_2 WL9_3 VPWR VGND decoder_row
+Xrow10 pa2 pb2 cen0 cen1 cen2 cen3 WL10_0 WL10_1 WL10_2 WL10_3 VPWR VGND decoder_row
+Xrow11 pa3 pb2 cen0 cen1 cen2 cen3 WL11_0 WL11_1 WL11_2 WL11_3 VPWR VGND decoder_row
+Xrow12 pa0 pb3 cen0 cen1 cen2 cen3 WL12_0 WL12_1 WL12_2 WL12_3 VPWR VGND decoder_row
+Xrow13 pa1 pb3 cen0 cen1 cen2 cen3 WL13_0 WL13_1 WL13_2 WL13_3 VPWR VGND decoder_row
+Xrow14 pa2 pb3 cen0 cen1 cen2 cen3 WL14_0 WL14_1 WL14_2 WL14_3 VPWR VGND decoder_row
+Xrow15 pa3 pb3 cen0 cen1 cen2 cen3 WL15_0 WL15_1 WL15_2 WL15_3 VPWR VGND decoder_row
 
-* REPLICA WORDLINE DRIVER
-* Same gate and taper as a row, so RWL follows the slowest real wordline.
-Xrwl VPWR VPWR en rwl_n VPWR VGND nand3
-Xrwl_1 rwl_n rwl_1 VPWR VGND inv wn=0.42 wp=0.84
-Xrwl_2 rwl_1 rwl_2 VPWR VGND inv wn=0.84 wp=1.68
-Xrwl_3 rwl_2 RWL VPWR VGND inv wn=1.68 wp=3.36 $ 64 access gates and 80 um, as a row
+* REPLICA WORDLINE DRIVERS
+* One for each tap, a quarter-size copy of a column enable and its load followed by
+* a row's local driver, so each replica wordline follows the real one at a quarter
+* of the enable's charge. Only the chosen tap's wordline rises.
+Xfast_n FAST_TAP fast_n VPWR VGND inv
+Xtap_fast_n DONE_N FAST_TAP en tap_fast_n VPWR VGND nand3 wn=0.42 wp=0.42
+Xtap_margin_n DONE_N fast_n en tap_margin_n VPWR VGND nand3 wn=0.42 wp=0.42
+Xtap_fast tap_fast_n tap_fast VPWR VGND inv wn=0.42 wp=0.84
+Xtap_margin tap_margin_n tap_margin VPWR VGND inv wn=0.42 wp=0.84
+Xtap_fast_load tap_fast VPWR VGND tap_load
+Xtap_margin_load tap_margin VPWR VGND tap_load
+Ctap_fast tap_fast VGND 2.4f $ quarter of a column enable's wire
+Ctap_margin tap_margin VGND 2.4f
+Xrwl_fast_n tap_fast VPWR rwl_fast_n VPWR VGND nand2
+Xrwl_fast rwl_fast_n RWL_FAST VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ as a row's wordline driver
+Xrwl_margin_n tap_margin VPWR rwl_margin_n VPWR VGND nand2
+Xrwl_margin rwl_margin_n RWL_MARGIN VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
 
 * WRITE ENABLE
-Xwden_n WDEN en wden_n VPWR VGND nand2
-Xwden_1 wden_n WDEN_G VPWR VGND inv wn=1.68 wp=3.36 $ four write drivers and 80 um
+* Dropped by DONE_N with the wordline, so the write drivers never fight the precharge.
+Xwden_n DONE_N WDEN en wden_n VPWR VGND nand3
+Xwden_1 wden_n WDEN_G VPWR VGND inv wn=1.68 wp=3.36 lp=0.18 $ four write drivers and 80 um
 
 .ends row_decoder
+
+* One row: a static row select and four local drivers, one for each column address.
+.subckt decoder_row PA PB CEN0 CEN1 CEN2 CEN3 WL_0 WL_1 WL_2 WL_3 VPWR VGND
+Xsel_n PA PB sel_n VPWR VGND nand2
+Xsel sel_n sel VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ four local gates
+Xlocal0_n sel CEN0 local0_n VPWR VGND nand2
+Xlocal1_n sel CEN1 local1_n VPWR VGND nand2
+Xlocal2_n sel CEN2 local2_n VPWR VGND nand2
+Xlocal3_n sel CEN3 local3_n VPWR VGND nand2
+Xlocal0 local0_n WL_0 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ 16 access gates and 80 um
+Xlocal1 local1_n WL_1 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xlocal2 local2_n WL_2 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xlocal3 local3_n WL_3 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+.ends decoder_row
+
+* Three of the other rows' local gates: with the real one, a quarter of a column enable's load.
+.subckt tap_load A VPWR VGND
+XN VGND A VGND VGND sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0 as=0 pd=0 ps=0
+XP VPWR A VPWR VPWR sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0 as=0 pd=0 ps=0
+.ends tap_load

@@ -45,7 +45,9 @@ module sequencer (
   end
 
   // MODE FLAGS
-  always_ff @(posedge CLK) begin
+  // Cleared by reset at once, so SAE_EN cannot fire the sense amplifiers after an
+  // access that reset has ended.
+  always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       read <= 1'b0;
       fast <= 1'b0;

@@ -99,6 +99,25 @@ class Split(unittest.TestCase):
             measure.splits(signals, [cycle("read", 5.0, [1] * 4, "margin")], VDD)
 
 
+class BitlineDip(unittest.TestCase):
+    def signals(self, first_mv, second_mv):
+        # BL15 is the high side; after each SAE edge it dips, and it dips once more 1 ns later
+        clock = [(0, 0), (5.0, 0), (5.1, VDD), (15, VDD), (15.1, 0), (25, 0), (25.1, VDD), (40, VDD)]
+        sae = [(0, 0), (9.0, 0), (9.1, VDD), (10, VDD), (10.1, 0), (29.0, 0), (29.1, VDD), (30, VDD), (30.1, 0), (40, 0)]
+        high = [(0, VDD), (9.05, VDD), (9.3, VDD - first_mv / 1e3), (9.6, VDD), (10.3, VDD), (10.4, VDD - 0.5),
+                (10.6, VDD), (29.05, VDD), (29.3, VDD - second_mv / 1e3), (29.6, VDD), (40, VDD)]
+        low = [(0, VDD), (9.05, 0.2), (12, VDD), (29.05, 0.2), (32, VDD), (40, VDD)]
+        return sample({"clk": clock, "xdut.sae": sae, "xdut.bl15": high, "xdut.blb15": low})
+
+    def test_largest_in_both_orders(self):
+        cycles = [cycle("read", 5.0, [0] * 4), cycle("read", 25.0, [0] * 4)]
+        for first, second in ((100, 250), (250, 100)):
+            dips = measure.bitline_dips(self.signals(first, second), cycles, VDD)
+            # the later 500 mV dip falls outside the 0.5 ns window
+            self.assertAlmostEqual(max(dips) * 1e3, 250, delta=5)
+            self.assertAlmostEqual(min(dips) * 1e3, 100, delta=5)
+
+
 class Energy(unittest.TestCase):
     def test_constant_current(self):
         signals = sample({"i(vvpwr)": [(0, -1e-3), (40, -1e-3)]})
@@ -111,12 +130,98 @@ class Gap(unittest.TestCase):
         clock = [(0, 0), (5.0, 0), (5.1, VDD), (11, VDD), (11.1, 0), (40, 0)]
         wordline = [(0, 0), (7.0, 0), (7.2, VDD), (8.0, VDD), (8.2, 0), (40, 0)]
         precharge = [(0, 0), (6.0, 0), (6.1, VDD), (8.1 + gap_ns, VDD), (8.1 + gap_ns + 0.1, 0), (40, 0)]
-        return sample({"clk": clock, "xdut.wl15": wordline, "xdut.pre_n": precharge})
+        return sample({"clk": clock, "xdut.wl15_3": wordline, "xdut.pre_n": precharge})
 
     def test_sign(self):
         cycles = [cycle("read", 5.0, [1] * 4)]
         self.assertAlmostEqual(measure.wordline_gaps(self.signals(0.3), cycles, VDD)[0] / NS, 0.35, delta=0.02)
         self.assertLess(measure.wordline_gaps(self.signals(-0.5), cycles, VDD)[0], 0)
+
+
+class ReadFigures(unittest.TestCase):
+    """figures() of the read bench on four reads: fast at 5 and 17 ns, margin at 29
+    and 49 ns. Each read's DOUT edge, split and supply charge are set apart."""
+    EDGES = (5.0, 17.0, 29.0, 49.0)
+    MODES = ("fast", "fast", "margin", "margin")
+
+    def waves(self, access_ns, split_mv, charge_pc, slow_bit=None, column=(3, 3, 3, 3)):
+        clock, sae, blb, current, dout = [(0, 0)], [(0, 0)], [(0, VDD)], [(0, 0)], [(0, VDD)]
+        level = VDD
+        for edge, access, split, charge in zip(self.EDGES, access_ns, split_mv, charge_pc):
+            clock += [(edge, 0), (edge + 0.1, VDD), (edge + 3, VDD), (edge + 3.1, 0)]
+            sae += [(edge + 1.0, 0), (edge + 1.1, VDD), (edge + 1.5, VDD), (edge + 1.6, 0)]
+            blb += [(edge + 0.5, VDD), (edge + 1.05, VDD - split / 1e3), (edge + 1.7, VDD)]
+            # a 1 ns square of current carries the cycle's charge
+            current += [(edge + 2.0, 0), (edge + 2.01, -charge * 1e-3), (edge + 2.99, -charge * 1e-3), (edge + 3.0, 0)]
+            new = 0 if level else VDD
+            dout.append((edge + access - 0.1, level))
+            dout.append((edge + access + 0.1, new))
+            level = new
+        for corners in (clock, sae, blb, current, dout):
+            corners.append((60, corners[-1][1]))
+        waves = {"clk": clock, "vpwr": [(0, VDD), (60, VDD)], "xdut.sae": sae, "i(vvpwr)": current,
+                 "xdut.bl15": [(0, VDD), (60, VDD)], "xdut.blb15": blb,
+                 "xdut.wl15_3": [(0, 0), (60, 0)], "xdut.pre_n": [(0, 0), (60, 0)]}
+        for bit in range(4):
+            corners = dout
+            if bit == slow_bit:
+                corners = [(time + (1.0 if 17 < time < 29 else 0.0), value) for time, value in dout]
+            waves[f"dout{bit}"] = corners
+        signals = sample(waves, stop_ns=60.0)
+        cycles = []
+        expect = 0
+        for edge, mode, address in zip(self.EDGES, self.MODES, column):
+            cycles.append(cycle("read", edge, [expect] * 4, mode, row=14, column=address))
+            expect = 1 - expect
+        return signals, cycles
+
+    def figures(self, *args, **options):
+        signals, cycles = self.waves(*args, **options)
+        storage = {"time": [0.0, 60 * NS], "xdut.xarray.xr0c0.x1": [VDD, VDD]}
+        return measure.figures("read", {"cycles": cycles}, signals, storage)
+
+    def test_known_answers(self):
+        result = self.figures((2.0, 2.5, 3.0, 3.5), (400, 300, 700, 600), (1.0, 2.0, 4.0, 8.0))
+        self.assertAlmostEqual(result["access_fast_ns"], 2.5 + 0.03, delta=0.02)
+        self.assertAlmostEqual(result["access_margin_ns"], 3.5 + 0.03, delta=0.02)
+        self.assertAlmostEqual(result["split_fast_mv"], 300, delta=5)
+        self.assertAlmostEqual(result["split_margin_mv"], 600, delta=5)
+        # earliest margin read against the slowest fast read, narrowest margin split against the widest fast one
+        self.assertAlmostEqual(result["margin_later_ns"], 0.5, delta=0.02)
+        self.assertAlmostEqual(result["margin_wider_mv"], 200, delta=8)
+        # margin reads draw more, but the energy is of fast reads only
+        self.assertAlmostEqual(result["energy_fast_pj"], 2.0 * 0.98 * VDD, delta=0.05)
+
+    def test_worst_in_both_orders(self):
+        first = self.figures((2.0, 2.5, 3.0, 3.5), (400, 300, 700, 600), (1.0, 2.0, 4.0, 8.0))
+        second = self.figures((2.5, 2.0, 3.5, 3.0), (300, 400, 600, 700), (2.0, 1.0, 8.0, 4.0))
+        for name in ("access_fast_ns", "access_margin_ns", "split_fast_mv", "split_margin_mv", "margin_later_ns",
+                     "margin_wider_mv", "energy_fast_pj"):
+            self.assertAlmostEqual(first[name], second[name], delta=0.02 * abs(first[name]) + 0.01, msg=name)
+
+    def test_one_slow_bit_sets_the_access(self):
+        result = self.figures((2.0, 2.5, 3.0, 3.5), (400, 300, 700, 600), (1.0, 2.0, 4.0, 8.0), slow_bit=2)
+        self.assertAlmostEqual(result["access_fast_ns"], 3.5 + 0.03, delta=0.02)
+
+    def test_split_of_another_column_is_not_taken(self):
+        # the second fast read is of column address 2, whose split is not on BL15
+        result = self.figures((2.0, 2.5, 3.0, 3.5), (400, 50, 700, 600), (1.0, 2.0, 4.0, 8.0), column=(3, 2, 3, 3))
+        self.assertAlmostEqual(result["split_fast_mv"], 400, delta=5)
+
+
+class PowerUp(unittest.TestCase):
+    def test_precharge_at_first_edge(self):
+        # VPWR ramps from 0 V, so the thresholds follow its settled level
+        waves = {"vpwr": [(0, 0), (1, 0), (11, VDD), (40, VDD)], "clk": [(0, 0), (40, 0)],
+                 "xdut.pre_n": [(0, 0), (19.5, 0.05), (20.0, VDD), (40, VDD)]}
+        signals = sample(waves)
+        for bit in range(4):
+            signals[f"dout{bit}"] = [0.0] * len(signals["time"])
+        storage = {"time": [0.0, 40 * NS], "xdut.xarray.xr0c0.x1": [VDD, VDD]}
+        cycles = [cycle("write", 19.0, row=14)]
+        result = measure.figures("power_up", {"cycles": cycles}, signals, storage)
+        self.assertAlmostEqual(result["pre_n_first_edge_mv"], 19 / 19.5 * 50, delta=2)
+        self.assertAlmostEqual(measure.supply(signals), VDD)
 
 
 class Midrail(unittest.TestCase):

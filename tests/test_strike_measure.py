@@ -45,7 +45,7 @@ def read(clock_ns, expect, mode="fast", **extra):
     return cycle
 
 
-class HoldUpsets(unittest.TestCase):
+class Upsets(unittest.TestCase):
     def signals(self, wrong_in_first, wrong_in_second):
         # reads at 5 and 17 ns are sampled at 17 and 29 ns
         waves = {"clk": clock([5.0, 17.0, 29.0])}
@@ -59,71 +59,73 @@ class HoldUpsets(unittest.TestCase):
         return [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)]
 
     def test_each_charge_counts_its_own_reads(self):
-        result = strike_measure.hold_upsets(self.signals(True, False), self.cycles(), VDD)
+        result = strike_measure.upsets(self.signals(True, False), self.cycles(), VDD)
         self.assertEqual(result, {"upsets_40fc": 1, "upsets_100fc": 0})
-        result = strike_measure.hold_upsets(self.signals(False, True), self.cycles(), VDD)
+        result = strike_measure.upsets(self.signals(False, True), self.cycles(), VDD)
         self.assertEqual(result, {"upsets_40fc": 0, "upsets_100fc": 1})
 
     def test_missing_charge_fails(self):
         cycles = [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4)]
         with self.assertRaises(measure.MeasureError):
-            strike_measure.hold_upsets(self.signals(False, False), cycles, VDD)
+            strike_measure.upsets(self.signals(False, False), cycles, VDD)
 
 
 class AccessStrikes(unittest.TestCase):
-    NO_SHIFT = {"wl15": 0.0, "pre_n": 0.0}
+    # nominal edges of fast reads: wordline 2.1 ns after the clock edge, 0.8 ns wide
+    TIMING = {"rise_fast": 2.1 * NS, "width_fast": 0.8 * NS, "pre_fast": 1.0 * NS}
 
-    # WL15 rises through half VPWR at 7.1 ns and 19.1 ns, and falls at 7.9 ns and 19.9 ns
+    # WL15_3 rises through half VPWR at 7.1 ns and 19.1 ns, and falls at 7.9 ns and 19.9 ns
     def signals(self):
-        return sample({"clk": clock([5.0, 17.0]), "xdut.wl15": pulses([7.0, 19.0])})
+        return sample({"clk": clock([5.0, 17.0]), "xdut.wl15_3": pulses([7.0, 19.0])})
 
-    def plan(self, times_ns):
-        strikes = [{"after": "wl15", "cycle": number // 2, "time_ns": time} for number, time in enumerate(times_ns)]
+    def plan(self, fractions):
+        strikes = [{"after": "wl", "kind": "fast", "fraction": fraction, "delay_ns": None, "cycle": number // 2,
+                    "clock_ns": 5.0 + 12.0 * (number // 2)} for number, fraction in enumerate(fractions)]
         return {"cycles": [read(5.0, [1] * 4), read(17.0, [0] * 4)], "strikes": strikes}
 
     def test_known_offsets(self):
-        offsets = strike_measure.strike_offsets(self.signals(), self.plan([7.2, 7.6, 19.3, 19.5]), VDD, "wl15",
-                                                self.NO_SHIFT)
-        self.assertEqual([round(offset / NS, 3) for offset in offsets], [0.1, 0.5, 0.2, 0.4])
+        offsets = strike_measure.strike_offsets(self.signals(), self.plan([0.2, 0.8, 0.25, 0.5]), VDD, "wl",
+                                                self.TIMING)
+        self.assertEqual([round(offset / NS, 3) for offset in offsets], [0.16, 0.64, 0.2, 0.4])
+
+    def test_known_fractions(self):
+        fractions = strike_measure.pulse_fractions(self.signals(), self.plan([0.2, 0.8]), VDD, self.TIMING)
+        self.assertAlmostEqual(fractions[0], 0.2, delta=0.01)
+        self.assertAlmostEqual(fractions[1], 0.8, delta=0.01)
+
+    def test_measured_edges_move_the_strike(self):
+        # the deck measured a wordline 0.3 ns later and twice as wide as the real one
+        timing = dict(self.TIMING, rise_fast=2.4 * NS, width_fast=1.6 * NS)
+        fractions = strike_measure.pulse_fractions(self.signals(), self.plan([0.2, 0.5]), VDD, timing)
+        self.assertAlmostEqual(fractions[0], (0.3 + 0.32) / 0.8, delta=0.01)
+        self.assertAlmostEqual(fractions[1], (0.3 + 0.8) / 0.8, delta=0.01)
 
     def test_extremes_in_both_orders(self):
-        for times in ([7.2, 7.6, 19.3, 19.5], [19.5, 19.3, 7.6, 7.2]):
-            plan = self.plan(times)
-            plan["strikes"] = [dict(strike, cycle=0 if strike["time_ns"] < 17 else 1) for strike in plan["strikes"]]
-            offsets = strike_measure.strike_offsets(self.signals(), plan, VDD, "wl15", self.NO_SHIFT)
-            self.assertAlmostEqual(min(offsets) / NS, 0.1, delta=0.005)
-            self.assertAlmostEqual(max(offsets) / NS, 0.5, delta=0.005)
-
-    def test_strike_before_wordline_is_negative(self):
-        offsets = strike_measure.strike_offsets(self.signals(), self.plan([6.9, 7.6]), VDD, "wl15", self.NO_SHIFT)
-        self.assertAlmostEqual(offsets[0] / NS, -0.2, delta=0.005)
-
-    def test_shift_moves_the_strike(self):
-        shifts = {"wl15": 0.3 * NS, "pre_n": -1 * NS}
-        offsets = strike_measure.strike_offsets(self.signals(), self.plan([6.9, 7.6]), VDD, "wl15", shifts)
-        self.assertAlmostEqual(offsets[0] / NS, 0.1, delta=0.005)
-        self.assertAlmostEqual(offsets[1] / NS, 0.8, delta=0.005)
+        for order in ([0.2, 0.8, 0.3, 0.5], [0.5, 0.3, 0.8, 0.2]):
+            fractions = strike_measure.pulse_fractions(self.signals(), self.plan(order), VDD, self.TIMING)
+            self.assertAlmostEqual(min(fractions), 0.2, delta=0.01)
+            self.assertAlmostEqual(max(fractions), 0.8, delta=0.01)
 
     def test_strikes_with_wordline_low(self):
-        plan = self.plan([7.2, 8.5, 19.3, 6.0])
-        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, self.NO_SHIFT), 2)
-        shifts = {"wl15": 1.2 * NS, "pre_n": 0.0}
-        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, shifts), 3)
+        plan = self.plan([0.2, 1.5, 0.5, -0.5])
+        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, self.TIMING), 2)
+        late = dict(self.TIMING, rise_fast=2.8 * NS)
+        self.assertEqual(strike_measure.strikes_outside_wordline(self.signals(), plan, VDD, late), 3)
 
     def test_no_wordline_fails(self):
-        signals = sample({"clk": clock([5.0, 17.0]), "xdut.wl15": [(0, 0), (STOP_NS, 0)]})
+        signals = sample({"clk": clock([5.0, 17.0]), "xdut.wl15_3": [(0, 0), (STOP_NS, 0)]})
         with self.assertRaises(measure.MeasureError):
-            strike_measure.strike_offsets(signals, self.plan([7.2, 7.6]), VDD, "wl15", self.NO_SHIFT)
+            strike_measure.strike_offsets(signals, self.plan([0.2, 0.8]), VDD, "wl", self.TIMING)
 
 
 class ReplicaShift(unittest.TestCase):
     EDGES = [5.0, 17.0, 29.0, 41.0]
 
     def signals(self, struck_delays_ns, wordline_ns=(0.5, 0.5, 0.5, 0.5)):
-        # RDONE and WL15 cross half VPWR at their start plus 0.1 ns
+        # RDONE and WL15_3 cross half VPWR at their start plus 0.1 ns
         starts = [1.0, 1.0] + list(struck_delays_ns)
         return sample({"clk": clock(self.EDGES),
-                       "xdut.wl15": pulses([edge + delay for edge, delay in zip(self.EDGES, wordline_ns)]),
+                       "xdut.wl15_3": pulses([edge + delay for edge, delay in zip(self.EDGES, wordline_ns)]),
                        "xdut.rdone": pulses([edge + delay for edge, delay in zip(self.EDGES, starts)])})
 
     def plan(self, mode_of_unstruck="fast"):
@@ -159,44 +161,53 @@ class ReplicaShift(unittest.TestCase):
             strike_measure.rdone_shifts(signals, self.plan(), VDD)
 
 
-class Shifts(unittest.TestCase):
+class Timing(unittest.TestCase):
+    STRIKES = [{"after": "wl", "kind": "fast"}, {"after": None, "kind": "fast"}]
+
     def read(self, text):
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / strike_measure.SHIFTS
+            path = Path(folder) / strike_measure.TIMING
             if text is not None:
                 path.write_text(text)
-            return strike_measure.read_shifts(path)
+            return strike_measure.read_timing(path, self.STRIKES)
 
     def test_known_values(self):
-        shifts = self.read("wl_shift = 2.5e-10\npre_shift = -1.25e-10\n")
-        self.assertEqual(shifts, {"wl15": 2.5e-10, "pre_n": -1.25e-10})
+        timing = self.read("rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = -1.25e-10\n")
+        self.assertEqual(timing, {"rise_fast": 1.5e-9, "width_fast": 6.5e-10, "pre_fast": -1.25e-10})
 
     def test_missing_or_garbled_fails(self):
         with self.assertRaises(OSError):
             self.read(None)
         with self.assertRaises(measure.MeasureError):
-            self.read("wl_shift = 2.5e-10\n")
+            self.read("rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\n")
         with self.assertRaises(measure.MeasureError):
-            self.read("wl_shift = 2.5e-10\npre_shift = nothing\n")
+            self.read("rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = nothing\n")
         with self.assertRaises(measure.MeasureError):
-            self.read("wl_shift 2.5e-10\npre_shift = 0\n")
+            self.read("rise_fast 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = 0\n")
 
 
 class Files(unittest.TestCase):
     RAW = ("Title: t\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
            "\t1\tv(xdut.xarray.xr0c15.x1)\tvoltage\nValues:\n 0\t0\n\t1.8\n\n 1\t6e-8\n\t1.8\n")
 
+    # one fast read struck at a fifth of its wordline pulse, then a read back
+    TIMING_TEXT = "rise_fast = 2.1e-09\nwidth_fast = 8e-10\npre_fast = 1e-09\n"
+
     def signals_text(self):
         signals = sample({"clk": clock([5.0, 17.0]), "vpwr": [(0, VDD), (STOP_NS, VDD)],
+                          "xdut.wl15_3": pulses([7.0]),
                           **{f"dout{bit}": [(0, VDD), (STOP_NS, VDD)] for bit in range(4)}}, step_ns=0.05)
         names = list(signals)
         lines = [" ".join(names)]
         lines += [" ".join(f"{signals[name][index]:.6g}" for name in names) for index in range(len(signals["time"]))]
         return "\n".join(lines) + "\n"
 
-    def run_main(self, signals_text, raw_text, plan=None):
-        plan = plan or {"cycles": [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)]}
-        return run_command(strike_measure.main, "strike", plan, signals_text, raw_text)
+    def run_main(self, signals_text, raw_text, plan=None, timing_text=TIMING_TEXT):
+        plan = plan or {"cycles": [read(5.0, [1] * 4, charge_fc=40), read(17.0, [0] * 4, charge_fc=100)],
+                        "strikes": [{"after": "wl", "kind": "fast", "fraction": 0.2, "delay_ns": None,
+                                     "cycle": 0, "clock_ns": 5.0}]}
+        extra = {strike_measure.TIMING: timing_text} if timing_text is not None else {}
+        return run_command(strike_measure.main, "strike", plan, signals_text, raw_text, extra)
 
     def test_good_files(self):
         code, out = self.run_main(self.signals_text(), self.RAW)
@@ -204,10 +215,13 @@ class Files(unittest.TestCase):
         self.assertIn("upsets_40fc = 0", out)
         self.assertIn("upsets_100fc = 4", out)
         self.assertIn("midrail_nodes = 0", out)
+        self.assertIn("strike_fraction_min = 0.2", out)
+        self.assertIn("strikes_wl_low = 0", out)
 
     def test_missing_file_fails(self):
         self.assertEqual(self.run_main(None, self.RAW)[0], 1)
         self.assertEqual(self.run_main(self.signals_text(), None)[0], 1)
+        self.assertEqual(self.run_main(self.signals_text(), self.RAW, timing_text=None)[0], 1)
 
     def test_garbled_input_fails(self):
         self.assertEqual(self.run_main(self.signals_text().replace("1.8", "1.8x", 1), self.RAW)[0], 1)

@@ -53,15 +53,15 @@ N 980 -80 980 -60 {lab=X4}
 N 940 -110 920 -110 {lab=WL}
 N 980 -110 1010 -110 {lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -420 0 0 {name=MP1
-W=0.42
-L=0.15
+W=1.26
+L=0.18
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -81,29 +81,29 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 -110 0 0 {name=MA1
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.1856
+as=0.1856
+pd=1.86
+ps=1.86
+nrd=0.4531 nrs=0.4531
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 480 -420 0 0 {name=MP2
-W=0.42
-L=0.15
+W=1.26
+L=0.18
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -123,29 +123,29 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 -110 0 0 {name=MA2
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.1856
+as=0.1856
+pd=1.86
+ps=1.86
+nrd=0.4531 nrs=0.4531
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 720 -420 0 0 {name=MP3
-W=0.42
-L=0.15
+W=1.26
+L=0.18
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -165,29 +165,29 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 720 -110 0 0 {name=MA3
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.1856
+as=0.1856
+pd=1.86
+ps=1.86
+nrd=0.4531 nrs=0.4531
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 960 -420 0 0 {name=MP4
-W=0.42
-L=0.15
+W=1.26
+L=0.18
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -207,15 +207,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 -110 0 0 {name=MA4
-W=0.42
+W=0.64
 L=0.15
 nf=1
 mult=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.1856
+as=0.1856
+pd=1.86
+ps=1.86
+nrd=0.4531 nrs=0.4531
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -226,15 +226,18 @@ C {devices/ipin.sym} 60 -380 0 0 {name=p3 lab=WL}
 C {devices/iopin.sym} 60 -340 0 0 {name=p4 lab=VPWR}
 C {devices/iopin.sym} 60 -300 0 0 {name=p5 lab=VGND}
 T {SIZES (W/L in um)} 1120 -500 0 0 0.3 0.3 {}
-T {MP1-MP4 0.42/0.15: minimum width, so a 0-node's NMOS wins
-when a strike turns its PMOS on, and a write overdrives it} 1120 -460 0 0 0.3 0.3 {}
-T {MN1-MN4 0.84/0.15: twice the PMOS, so each 0-node holds against
-its PMOS and its open access device together} 1120 -390 0 0 0.3 0.3 {}
-T {MA1-MA4 0.42/0.15: half the pull-down, so a read lifts a 0-node
-well below the next threshold, yet stronger than the PMOS for a write} 1120 -320 0 0 0.3 0.3 {}
-T {Junctions: ad=as=0.29*W, pd=ps=2*(W+0.29) on every device} 1120 -250 0 0 0.3 0.3 {}
+T {MP1-MP4 1.26/0.18: restores a struck 1-node before the open access device
+lifts its 0-node neighbour (40 fC 0.1 ns after WL at the cold corners).
+L = 0.18 keeps the cell's leakage at ff_hot below the first cut's
+(22 against 31 nA) at three times the width} 1120 -460 0 0 0.3 0.3 {}
+T {MN1-MN4 0.84/0.15: holds each 0-node against its PMOS and its open
+access device together} 1120 -340 0 0 0.3 0.3 {}
+T {MA1-MA4 0.64/0.15: sized for the write first. fs_hot is the weakest write
+in the kit's models, DC trip 0.26 V there. From about 0.8 um the trip at
+sf_cold jumps toward VPWR (the cell nearly flips on a read)} 1120 -280 0 0 0.3 0.3 {}
+T {Junctions: ad=as=0.29*W, pd=ps=2*(W+0.29) on every device} 1120 -180 0 0 0.3 0.3 {}
 T {Xi: PMOS gated by X(i-1), NMOS by X(i+1)
-X1 and X3 on BL, X2 and X4 on BLB} 1120 -210 0 0 0.3 0.3 {}
+X1 and X3 on BL, X2 and X4 on BLB} 1120 -140 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 260 -470 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 260 -370 0 1 {name=l2 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 200 -420 0 0 {name=l3 sig_type=std_logic lab=X4}

@@ -9,30 +9,37 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
 ```
  ADDR DIN WEB CSB SPEED CLK RST_N
             |
-      +-----------+  RA, WL_REQ +-------------+  WL[15:0]  +--------------------+
-      | sequencer |------------>| row_decoder |----------->| dice_array 16 x 16 |
-      | kit cells |             | + RWL driver|            +---------+----------+
-      +-----------+             +------+------+                      | BL, BLB x 4
-        |   ^   | PCH_REQ, SEL, WDEN, DIN | RWL                   +---v------------+
-        |   |   +-------------------------|---------------------->| col_slice x 4  |--> DOUT[b]
-  FAST_TAP  | RDONE               +-------v--------+   SAE      | precharge x 4, |
-  SAE_EN    +---------------------| replica: two   |----------->| mux, wdriver,  |
-        +------------------------>| taps, each two |   PRE_N    | sense latch,   |
-                                  | bitlines, AND  |----------->| dout_latch     |
-                                  +----------------+            +----------------+
+      +-----------+ RA, SEL, WL_REQ +-------------+ WLr_c x 64  +--------------------+
+      | sequencer |---------------->| row_decoder |------------>| dice_array 16 x 16 |
+      | kit cells |     FAST_TAP    | + replica   |             +---------+----------+
+      +-----------+                 | WL drivers  |                       | BL, BLB x 4
+        |   ^   | PCH_REQ, WDEN, DIN+--+------+---+                  +----v-----------+
+        |   |   +------------------------|------|---------------->| col_slice x 4  |--> DOUT[b]
+        |   | RDONE        RWL_FAST,     |      | DONE_N          | precharge x 4, |
+  SAE_EN    |              RWL_MARGIN +--v------+-------+  SAE     | mux, wdriver,  |
+        |   +-------------------------| replica: two    |--------->| StrongARM,     |
+        +---------------------------->| taps, each two  |  PRE_N   | DICE DOUT latch|
+                                      | bitlines, NOR   |--------->|                |
+                                      +-----------------+  SPLIT   +----------------+
 ```
 
 | Block | Source | Contents |
 |---|---|---|
-| dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB |
-| row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, NAND3 and three tapered inverters a row, enable dropped by RDONE, matched READY path, replica wordline driver |
-| replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, FAST_TAP select, access latch that holds PRE_N high until the wordline is down and the sense amplifiers have split |
-| col_slice | netlist/col_slice.spice | precharge x 4, 4:1 transmission-gate mux, write driver, double-tail latch sense amplifier with eight separate input fingers in ABBA BAAB, DOUT latch |
-| sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
+| dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB; restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
+| row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, a static row select and four local drivers a row, one for each column address, column enables closed by DONE_N, matched READY path, one replica wordline driver for each tap |
+| replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, SAE, sense timeout, access latch reset by RST_N that holds PRE_N high until the wordlines are down and the sense amplifiers have split |
+| col_slice | netlist/col_slice.spice, layout/col_slice.tcl | precharge x 4, 4:1 transmission-gate mux, write driver, StrongARM latch with eight input fingers in ABBA BAAB, DICE DOUT latch |
+| sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, read and fast flags cleared by RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
 | dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
-| noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates |
+| noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates on every inter-block net |
 
-Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitors.
+Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitors. The kit's sky130_fd_sc_hd SPICE netlists carry no junction areas, so the kit cells in the sequencer and the pin buffers are simulated without drain junctions.
+
+## Read and write
+
+A wordline is divided by column address. WLr_c opens the cells of row r at columns c, c + 4, c + 8 and c + 12, which are the four bits of one word, so a read discharges four bitlines and a write has no half-selected cell. The decoder's column enable for address c rises once PRE_N is high and READY has switched, and its local drivers open the wordline. The chosen tap's replica wordline rises with it, from a copy of the same gates and load.
+
+The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, DONE_N falls. It closes the column enable, and so the wordline, and fires SAE in the replica, each a few gates on. A write always ends on the margin tap. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split or a sense timeout has passed. RST_N ends any access at once.
 
 ## Pins
 
@@ -44,7 +51,7 @@ Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitor
 | ADDR[5:0] | in | ADDR[5:2] is the row, ADDR[1:0] the column within each slice |
 | DIN[3:0] | in | Write data, sampled at CLK rising |
 | SPEED | in | 1 is fast mode, 0 is margin mode, sampled at CLK rising |
-| RST_N | in | Asynchronous reset of the access request, active low; registers clear at the next CLK edge |
+| RST_N | in | Reset, active low. It ends any access at once (precharge on, wordlines low) and clears the read and fast flags; the address, column and data registers clear at the next CLK edge |
 | DOUT[3:0] | out | Read data, held until the next read completes |
 | VPWR, VGND | supply | 1.62 to 1.98 V |
 
@@ -52,58 +59,79 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
-All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and nothing is extracted yet. They come from the CI runs of commits 3e7f290, 2aa0a1a and 8f7c543 (`make check` on a clean clone, which runs `signoff run signoff/noodice.toml`), which gave the same figures and all ended SIGNOFF OPEN. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
+All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and no macro figure comes from an extracted layout. They come from the CI run of commit d50b1c8 (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). Both configurations ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.12 ns | ss_cold | met |
-| Sense-amplifier offset sigma, 40 samples (offset) | at most 10 mV | 7.0 mV | tt | met |
-| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1478 mV | fs_hot | met |
+| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.96 ns | ss_cold | met |
+| Sense-amplifier offset sigma, 40 samples (offset) | at most 10 mV | 5.94 mV | tt | met |
+| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1597 mV | ss_cold | met |
 | Checkerboard, far row and column, fast mode (checker_fast) | 0 bits | 0 | all five | met |
 | Checkerboard, far row and column, margin mode (checker_margin) | 0 bits | 0 | all five | met |
 | Whole array, column addresses 0 to 3 (array_p0 to array_p3) | 0 bits | 0 | tt | met |
-| 40 fC strike on each node, both values (strike) | 0 bits | 0 | all five | met |
-| Standby leakage (leakage) | at most 40 uA | 35.1 uA | ff_hot | met |
-| Fast-mode read energy (read) | at most 5 pJ | 6.09 pJ | tt | missed, pending |
+| 40 fC strike on each node, both values, in hold and with the wordline open (strike) | 0 bits | 0 | all five | met |
+| Standby leakage (leakage) | at most 40 uA | 16.8 uA | ff_hot | met |
+| Fast-mode read energy (read) | at most 5 pJ | 5.40 pJ | tt | missed, pending |
 | Model agreement | at most 15% | not built | | pending |
 | Logic bench around the model | 0 checks | not built | | pending |
 | Sequencer reset test, Icarus (logic) | 0 bits | 0 | | met |
 | Stock flow, router violations (flow) | 0 | 0 | | met |
-| Stock flow, worst slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.178 ns | | met |
-| Margin-mode read access, stretch (read) | at most 12 ns | 3.22 ns | ss_cold | met |
-| 100 fC strike, stretch (strike) | 0 bits | 0 | all five | met |
+| Stock flow, worst slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.181 ns | | met |
+| Margin-mode read access, stretch (read) | at most 12 ns | 5.32 ns | ss_cold | met |
+| 100 fC strike, stretch (strike) | 0 bits | 20 | ss_cold, ff_hot | missed |
 
-Fast-mode access at the five corners (read bench, same run): tt 2.03 ns, ss_cold 3.12 ns, ff_hot 1.56 ns, sf_cold 2.68 ns, fs_hot 2.56 ns.
+Fast-mode access at the five corners (read bench, same run): tt 2.49 ns, ss_cold 3.96 ns, ff_hot 1.92 ns, sf_cold 3.47 ns, fs_hot 3.17 ns. The fast-mode split at SAE is 1.45 to 1.85 V, because the cell discharges the bitline and data line within about 0.45 ns of the wordline and SAE comes about 0.5 ns after it.
 
-Our own rows (the cell alone, the slice, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset during a write, strikes with the wordline open and on the replica bitlines) are all met in the same run except one. A 40 fC strike on a node that holds 1, 0.1 ns after the wordline rises, flips the cell at sf_cold (strike_access, 10 bits, 0 at the other corners). It is listed in `signoff/pending`. The full table is build/signoff/noodice/spec/table.md after `make check`.
+Our own rows (the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up, the sense timeout, replica strikes, 8 mismatch samples of the read bench) are met in the same run except margin_wider: the margin-mode split is only -32 to 113 mV wider than the fast one (ss_cold to fs_hot) against 100 mV, and it is listed in `signoff/pending`. The drawn slice's own configuration passes DRC and LVS and misses its decision row on the extracted netlist (0.41 ns at tt, 0.59 ns at ss_cold, against 0.3 ns), which is listed too. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`.
+
+## Crossings
+
+Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim signoff/noodice.toml BENCHES --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The macro has no kit resistor or capacitor, only MOSFETs and plain wire estimates, so D and E gave the same figures as ss_cold and ff_hot to every printed digit. The runs were made on commit 2f0120a, and the decoder and replica_timeout again on 90235c1, whose decoder differs.
+
+| Bench | Figure (limit) | A | B | C | D | E |
+|---|---|---|---|---|---|---|
+| cell_write | write_ns (at most 1) | 0.220 | 0.090 | 0.143 | 0.196 | 0.110 |
+| cell_write_margin | write_trip_v (at least 0.162), lowest of 20 samples | 0.261 | 0.412 | 0.301 | 0.256 | 0.408 |
+| cell_strike | recovery_ns (at most 1) | 0.307 | 0.217 | 0.271 | 0.327 | 0.225 |
+| slice_rw | precharge_ns (at most 2.5) | 1.132 | 0.626 | 0.706 | 1.316 | 0.609 |
+| slice_sense | decision_ns (at most 0.3) | 0.312 | 0.120 | 0.235 | 0.288 | 0.157 |
+| decoder | enable_to_wl_ns (at most 0.6) | 0.540 | 0.263 | 0.408 | 0.568 | 0.296 |
+| replica_timeout | timeout_first_ns (at most 3) | 1.710 | 0.787 | 1.244 | 1.626 | 0.928 |
+| seq_tt | clk_to_ra_ns (at most 0.75) | 0.393 | 0.174 | 0.249 | 0.455 | 0.180 |
+
+Every count row (failed writes, cell upsets, also over 20 samples, slice read and sense errors, latch strike upsets, decoder one-hot errors) read zero at every crossing. The one miss is slice_decision_time at A: with a hot, slow NMOS the StrongARM latch regenerates about 30 ps more slowly than at -40 C, and a read of 1 decides in 0.312 ns. No locked corner has a slow NMOS at 125 C. The miss is listed in `signoff/pending`.
 
 ## Differences from the specification
 
-- The sense amplifier is a double-tail latch (D. Schinkel et al., "A double-tail latch-type voltage sense amplifier with 18ps setup+hold time", ISSCC 2007), not the StrongARM latch that the specification names. With the StrongARM, the latch devices' mismatch reached the input almost unscaled, and the offset sigma was 15 mV against 10 mV. The one StrongARM sizing that came near 10 mV decided 0.18 ns over the decision budget. The double-tail latch keeps the eight-finger input pair in ABBA BAAB and reads 7.0 mV.
-- The column slice is not drawn yet, so no figure comes from an extracted layout. The model, the logic bench around it and the planted faults are not built yet. `signoff/pending` lists each of them.
+- The column slice is drawn (layout/col_slice.tcl, picture in doc/col_slice_layout.png) and passes DRC and LVS in its own configuration, signoff/col_slice.toml, but its extracted decision time misses that configuration's row, so the macro benches still simulate the schematic slice with its wire estimates. No macro figure comes from an extracted layout yet.
+- Measured with the kit's models, the corner named sf is fast NMOS and slow PMOS, and fs the reverse, so fs_hot and not sf_cold is the weakest write. Every row runs at all five corners either way.
+- The model, the logic bench around it, the FAST_TAP and logic faults, the flow's hold and reset-arc settings and the datasheet are not built yet. `signoff/pending` lists each of them.
 
 ## Use
 
 Two commands, from the top of a clone:
 
-    make          # builds the netlists and runs a fast read and write at typical; prints the access time
+    make          # builds the netlists and runs the read bench at typical; prints its figures
     make check    # what CI runs: build, unit and logic tests, signoff run, the pending list
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and OpenROAD with its flow scripts in $FLOW_HOME, and the SKY130 kit in $PDK_ROOT. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. The macro is not signed off today.
+`make` exits non-zero while any row of the read bench is missed, read_energy included, although that row is listed in `signoff/pending`; `make check` is what judges the open rows.
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and OpenROAD with its flow scripts in $FLOW_HOME, and the SKY130 kit in $PDK_ROOT. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. The macro is not signed off today.
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit 8f7c543 took 31 minutes of wall time on 8 cores for `make check`, on an otherwise idle machine (34 minutes for commit 2aa0a1a, and 36 minutes for commit 3e7f290 with other simulations sharing the machine). The largest single process peaked at 3.8 GB resident, as `/usr/bin/time -v` reports it. One checker run at ss_cold (checker_fast, far variant) peaked at 2.1 GB, read from /proc while it ran under `signoff sim`. signoff runs one ngspice a core, so eight far-variant runs at once need about 17 GB.
+The CI run of commit d50b1c8 took 52 minutes of wall time on 8 cores for `make check` (66 minutes for commit 90235c1, with another 2-core job sharing the machine). The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | the cell's schematic and symbol |
+| layout | the Magic script that draws the column slice |
 | netlist | one SPICE file for each analog block, and the top |
 | rtl, synth | the sequencer and its synthesis to kit cells |
 | array | the array generator and its committed output |
 | benches | ngspice decks, the stimulus generator and its output, measurement scripts |
 | signoff | the configuration, the copy of the locked limits, the pending list |
 | tests | unit tests, logic benches, test cases |
-| doc | the design review table and the design failures |
+| doc | the design review table, the design failures and the picture of the drawn slice |

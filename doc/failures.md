@@ -5,6 +5,13 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 ## Cell
 
 - The kit's xschem symbols fill in `nrd` and `nrs` as an expression of W, which the netlist carried into every device. The schematic now sets them as numbers beside ad, as, pd and ps.
+- The cell flipped under a 40 fC strike on a 1-node early in an open wordline (see Strike). The restoring PMOS is now 1.26 x 0.18 um and the access devices 0.64 um. Attempts, all on the cell alone (`signoff sim signoff/noodice.toml cell_strike_access` and `cell_write_margin`, schematic):
+  1. The first access-strike bench loaded each bitline with a lumped 25 fF and saw no upset of the old cell at sf_cold. With the macro's own bitline load (20.4 fF: wire estimate, 15 idle access devices, precharge and mux junctions) the old cell flipped 4 times at sf_cold and at ss_cold, exactly the strikes on 1-nodes 0.1 ns after the wordline.
+  2. PMOS 1.26 x 0.18 um with 0.42 um access devices: no access-strike upset at any corner, but the write failed at fs_hot (X1 stuck at 1.21 V) and the DC write trip never came.
+  3. Access devices 0.84 um: write trip 0.319 V at fs_hot, but 1.448 V at sf_cold, so a read nearly flips the cell. The step lies between 0.77 um (0.396 V) and 0.80 um (0.832 V).
+  4. Access devices 0.64 um: kept. No access-strike upset at any corner, write trip 0.255 V at fs_hot (worst), write 0.221 ns, hold strike recovery 0.329 ns, 22.3 nA a cell at ff_hot against 31.4 nA before (private transient deck).
+- Measured with the kit's models, the corner named sf gives the fast NMOS and slow PMOS (nfet 0.42/0.15: 214 uA; pfet 1.26/0.18: 157 uA at 27 C and 1.8 V) and fs the reverse, so fs_hot and not sf_cold is the weakest write. The access devices are sized for fs_hot. The corners' comments in the locked limits say the opposite; every row is run at all five corners either way.
+- The planted fault that gates one NMOS from the wrong neighbour is caught by cell_strike_upsets at tt, ss_cold, sf_cold and fs_hot. At ff_hot the 40 fC strike lifts the neighbour only to 0.42 V, below the switching point of the wrongly gated node, so that corner passes.
 
 ## Column slice
 
@@ -21,7 +28,23 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   6. Latch PMOS 3.0 um, latch tail 6.0/0.15 um: 7.33 mV (signoff), but 420 nA of idle current a sense amplifier at ff_hot through the latch tail. A 0.18 um tail cut that to 7.9 nA and raised the offset (9.3 mV predicted), so the tail was widened to 9.0/0.18 um.
   7. Kept: 7.00 mV (signoff, 40 samples), decision 0.177 ns at tt, 0.238 ns at fs_hot and 0.249 ns at ss_cold, 10 nA idle at ff_hot.
 
-  The sense amplifier is therefore a double-tail latch and not the StrongARM that the specification names. The StrongARM met the offset only with a decision 0.18 ns over its budget, and its attempt at 9.3 mV left no room for the spread of a 40-sample sigma. The double-tail stage costs about 90 fC more charge a slice in each read (private deck at tt).
+  The double-tail latch was then replaced by a StrongARM latch, as the specification names, sized from slice_sense and offset runs together. Shifting one device's threshold at a time showed the latch PMOS reaching the input at under 0.05 of its shift and the latch NMOS at 0.4 to 0.8, and a narrow tail (1.0 um) gave the same offset as a 4.0 um one but decided in 0.455 ns at fs_hot. Attempts:
+  8. Tail 4.0 x 0.15 um, input fingers 2.0 x 0.5 um, latch NMOS 4.0 x 0.25 um, latch PMOS 1.0 x 0.15 um, reset and equaliser PMOS 0.42 x 0.15 um: 6.54 mV (signoff, 40 samples), decision 0.203 ns at tt and 0.293 ns at ss_cold.
+  9. Tail 5.0 um: 6.73 mV, decision 0.284 ns at ss_cold.
+  10. Reset and equaliser PMOS 0.84 x 0.3 um, same W/L at four times the area: these devices are still partly on as SAE rises, and their mismatch was about 5 mV of the offset. Kept: 4.65 mV (signoff, 40 samples, `offset --corner tt --samples 40`), decision 0.29 ns at ss_cold.
+  The first output inverter holds the full supply across its PMOS while SAE is low and leaked 130 nA at ff_hot at 0.15 um length. A high-threshold PMOS cured it but is not one of the devices the specification allows, so the device is a pfet_01v8 of 3.0 x 0.18 um: decision 0.286 ns at ss_cold and 0.277 ns at fs_hot (slice_sense, schematic, with the DICE DOUT latch).
+- The DOUT latch became a DICE latch whose set and reset stacks conduct only while SAE is high, with a driver for each forced node and DOUT through a guard gate. Attempts (`latch_strike`, schematic, sf_cold):
+  1. Plain inverters as drivers: 1 upset. A strike pulling the idle SET_N low after a decision of 0 forced X2 and X4 against X1 and X3, all four nodes went low and the guard gate drove DOUT high.
+  2. Each driver a NOR with the opposite driver of its pair, at minimum size: 21 upsets, because the read strikes landed 1.0 ns after SAE while the new latch took 1.0 ns to bring DOUT to 90% at sf_cold.
+  3. Larger forcing stacks and drivers, read strikes 1.4 ns after SAE: 0 upsets at all five corners. The same deck on the plain latch flips DOUT both ways. The DICE latch adds up to 0.25 ns from SAE to DOUT and about 0.18 pJ to a read (read bench at tt).
+
+## Layout
+
+- The first drawn column slice (layout/col_slice.tcl, Magic's device generators, a small placer and a channel router in the script) is DRC-clean in KLayout's deck and Magic's full rules and matches the schematic in LVS, but its extracted decision time misses the slice row at every corner (`signoff run signoff/col_slice.toml`). The script spreads the slice over 13 device rows at a 20 um width, and the wiring carries 402 fF, 13 to 17 fF on each sense-amplifier node, where the schematic estimates 24 fF in all. Attempts:
+  1. Rows in netlist order, one metal3 channel under each row: 20 x 101.8 um, 527 fF of wiring, 43 fF on SAE, decision 0.70 ns at tt and a wrong DOUT at every corner.
+  2. Wider metal3 track pitch: 579 and 638 fF, worse. Metal4 trunks kept apart: 523 fF, 0.47 ns at tt.
+  3. Vias at the channel end of each diffusion strip, swaps and flips within and between rows, a search over row order, rows packed to 92% of the width: 20 x 84 um, 402 fF, decision 0.40 ns at tt and 0.59 ns at ss_cold against 0.3 ns.
+  Scaling the extracted capacitance of attempt 1 by 0.3 gave 0.297 ns at tt, so the slice needs a hand placement of the sense amplifier and latch with short local wiring, not more routing passes. The macro benches still simulate the schematic slice.
 
 ## Sequencer
 
@@ -42,7 +65,19 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   3. Smaller final drivers on the wordlines (1.68/3.36 um), PRE_N and SAE: 6.05 pJ on the read bench, with the double-tail sense amplifier in place.
   4. Access devices of the cell and of the replica cells at 0.25 um long in place of 0.15 um (a copy of the netlists, read bench at tt): 6.12 pJ, because the bitlines still swing almost fully within the wordline pulse. Not kept.
   The row stays open. The next step is to stop the unused tap's replica bitlines from swinging and to shorten the RDONE to wordline path without a large kill net.
+- The read was then made replica-timed (wordlines divided by column address, one replica wordline a tap, the wordline closed from the detectors). Further attempts on read energy, read bench at tt unless said (schematic):
+  5. Divided wordlines alone, with the first replica changes: 5.37 pJ. A sense timeout of inverters loaded by gate capacitance cost about 0.45 pJ by itself and became four long-channel inverters.
+  6. A 125 fF gate capacitor on each data line, to slow the split so that the margin mode could widen it: fast split 1.23 V and margin split 133 mV wider, but 5.54 pJ, and the bitline still fell fast ahead of the mux's resistance (margin access only 0.33 ns later). The cell drives the bitline and data line at about 5 V/ns, and once the split is off the rail the charge is the cell current times the wordline time, whatever the capacitance, so no capacitor was kept.
+  7. No added capacitance, quarter-size replica wordline drivers, small fast-tap replica bitlines: 4.88 pJ with the first-cut sense amplifier and DOUT latch, 5.09 pJ with the StrongARM and 5.36 pJ with the DICE DOUT latch.
+  8. StrongARM input fingers of 1.0 x 0.5 um in place of 2.0 x 0.5 um (offset sigma 5.8 mV), data-line precharge halved, SAE from a NAND2: 5.17 pJ (ammeter copy of the read deck). Halving the sense amplifier's reset PMOS gave 5.07 pJ but an offset sigma of 7.9 mV, too near the 10 mV row for a 40-sample spread, and was reverted.
+
+  Attempts 5 to 8 and the budget below ran, by mistake, with the first cut's cell netlist: the private copy of the tree that they used kept a cell netlist built before the cell's repair, because make saw it as newer than the copied schematic. The CI run of commit 90235c1, with the repaired cell, gave 5.25 pJ at tt, and that of commit d50b1c8, with the stronger write path below, 5.40 pJ.
+
+  The budget by block of attempt 8, for the fast read at 57 ns (ammeter copy of the read deck, tt): sequencer 0.59 pJ, input buffers 0.20, decoder 0.66, replica and interlocks 1.48 (SAE 0.57, PRE_N 0.32, the detector and RDONE chain 0.26, timeout 0.08, the rest 0.18), and the four slices 2.25 (each: precharge 0.07, mux 0.12, sense amplifier with its data-line precharge 0.23, DOUT latch 0.13). The bitline and data line still swing fully, because SAE comes 0.48 ns after the wordline at tt and the cell has discharged them by 0.45 ns. The row stays open; the largest items left are the SAE net (about 180 fF over four slices) and that full swing.
+- The fast-mode split stays near the rail at every corner, so the margin mode cannot widen it by 100 mV (project row margin_wider, -30 mV at tt). Making it narrower needs a slower bitline, which attempt 6 showed to cost more than the energy row allows.
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
+
+- With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, CI run of commit 90235c1). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
 
 ## Strike
 
@@ -54,4 +89,5 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   2. Cell PMOS 0.84 um wide, so the struck node is restored before its neighbour rises: 0 bits at sf_cold, but the standby current at ff_hot rose from 36.7 to 101 uA against 40 uA (leakage bench). Not kept.
   3. Cell PMOS 0.63 um wide: 10 bits.
   The row stays open at sf_cold. A fix must lift the struck node's restoring current without the standby cost, for example a shorter wordline pulse or a cell whose 0-nodes keep a pull-down that the struck node does not control.
+  4. Restoring PMOS 1.26 x 0.18 um and access devices 0.64 um (see Cell): no upset in the cell-alone access-strike bench at any corner, and the cell leaks less than before. The macro strike bench now strikes every node at 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write.
 
