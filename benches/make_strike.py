@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the macro strike testbenches: cell strikes in hold and with the wordline open, and replica strikes."""
+"""Write the macro strike testbenches: cell strikes in hold and with the wordline open, replica strikes, and
+strikes on the access latch and the RDONE chain."""
 
 import json
 import sys
@@ -25,7 +26,11 @@ FAR_COLUMN = 15
 NOMINAL_NS = {"fast": {"rise": 1.47, "width": 0.65, "pre": 0.99},
               "margin": {"rise": 1.47, "width": 1.10, "pre": 0.99},
               "write": {"rise": 1.47, "width": 1.10, "pre": 0.99}}
+# RDONE rising at 50% after the scheduled edge of a far-row read, about as at sf_cold.
+# Each deck measures it again, and only the order of the forced timepoints uses these.
+RDONE_NOMINAL_NS = {"fast": 2.67, "margin": 3.74}
 TIMING = "strike_timing.txt"
+BASE_EDGES = ("rise", "width", "pre")
 
 # Timepoints forced around each strike onset, in ps. The EXP source sets no breakpoints,
 # and at the 0.25 ns step a 40 fC source delivered 56 to 74 fC. The points before the
@@ -72,6 +77,8 @@ def strike_seconds(strike, timing, offset_ps=0.0):
         return start + timing[parameter(kind, "rise")] + strike["fraction"] * timing[parameter(kind, "width")]
     if strike["after"] == "pre_n":
         return start + timing[parameter(kind, "pre")] + strike["delay_ns"] * 1e-9
+    if strike["after"] == "rdone":
+        return start + timing[parameter(kind, "rdone")] + strike["delay_ns"] * 1e-9
     return start + strike["delay_ns"] * 1e-9
 
 
@@ -83,6 +90,8 @@ def strike_time(strike, offset_ps=0):
         return f"{{{start} + {parameter(kind, 'rise')} + {strike['fraction']} * {parameter(kind, 'width')}}}"
     if strike["after"] == "pre_n":
         return f"{{{start} + {parameter(kind, 'pre')} + {strike['delay_ns'] * 1e-9:.7e}}}"
+    if strike["after"] == "rdone":
+        return f"{{{start} + {parameter(kind, 'rdone')} + {strike['delay_ns'] * 1e-9:.7e}}}"
     return f"{(strike['clock_ns'] * 1e3 + strike['delay_ns'] * 1e3 + offset_ps) * 1e-12:.7e}"
 
 
@@ -122,7 +131,7 @@ def step_groups(cycles, strikes):
     groups = {}
     for strike in strikes:
         group = groups.setdefault(strike["kind"] if strike["after"] else "hold", {})
-        nominal = strike_seconds(strike, nominal_timing())
+        nominal = strike_seconds(strike, nominal_timing(strikes))
         for corner in STEP_CORNERS_PS:
             group[round(nominal * 1e12 + corner, 1)] = strike_time(strike, corner)
     windows = groups.setdefault("windows", {})
@@ -134,8 +143,25 @@ def step_groups(cycles, strikes):
     return {name: [points[key] for key in sorted(points)] for name, points in groups.items() if points}
 
 
-def nominal_timing():
-    return {parameter(kind, edge): value * 1e-9 for kind, edges in NOMINAL_NS.items() for edge, value in edges.items()}
+def timed_edges(strikes):
+    """The edges that each kind of access measures for the strikes that follow it."""
+    edges = {}
+    for strike in strikes:
+        if not strike["after"]:
+            continue
+        names = edges.setdefault(strike["kind"], list(BASE_EDGES))
+        if strike["after"] == "rdone" and "rdone" not in names:
+            names.append("rdone")
+    return edges
+
+
+def nominal_timing(strikes=()):
+    timing = {parameter(kind, edge): value * 1e-9 for kind, edges in NOMINAL_NS.items()
+              for edge, value in edges.items()}
+    for kind, edges in timed_edges(strikes).items():
+        if "rdone" in edges:
+            timing[parameter(kind, "rdone")] = RDONE_NOMINAL_NS[kind] * 1e-9
+    return timing
 
 
 def step_source(name, times):
@@ -149,7 +175,7 @@ def strike_netlist(cycles, strikes):
              "* Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps.",
              "* Stimulus of the testbench, not part of the macro."]
     if any(strike["after"] for strike in strikes):
-        defaults = " ".join(f"{name} = {value:.4e}" for name, value in nominal_timing().items())
+        defaults = " ".join(f"{name} = {value:.4e}" for name, value in nominal_timing(strikes).items())
         lines.append(f".param {defaults}")
     lines += [source_line(strike) for strike in strikes]
 
@@ -216,10 +242,14 @@ let rise_{kind} = rise_{kind}_at - {clock}e-9
 let width_{kind} = fall_{kind}_at - rise_{kind}_at
 let pre_{kind} = pre_{kind}_at - {clock}e-9"""
 
+RDONE_MEASURE = """meas tran rdone_{kind}_at when v(xdut.rdone)=$&half rise=1 td={clock}n
+let rdone_{kind} = rdone_{kind}_at - {clock}e-9"""
+
 
 def calibration(cycles, strikes):
     """Control lines that time the strikes, from the first far-row access of each kind."""
-    kinds = sorted({strike["kind"] for strike in strikes if strike["after"]})
+    edges = timed_edges(strikes)
+    kinds = sorted(edges)
     if not kinds:
         return ""
     firsts = {}
@@ -231,9 +261,14 @@ def calibration(cycles, strikes):
     if missing:
         raise ValueError(f"no far-row access to time {missing}")
     stop = max(firsts[kind]["clock_ns"] + firsts[kind]["period_ns"] for kind in kinds)
-    measures = "\n".join(EDGE_MEASURES.format(kind=kind, column=firsts[kind]["column"],
-                                               clock=firsts[kind]["clock_ns"]) for kind in kinds)
-    names = [parameter(kind, edge) for kind in kinds for edge in ("rise", "width", "pre")]
+    measures = []
+    for kind in kinds:
+        values = {"kind": kind, "column": firsts[kind]["column"], "clock": firsts[kind]["clock_ns"]}
+        measures.append(EDGE_MEASURES.format(**values))
+        if "rdone" in edges[kind]:
+            measures.append(RDONE_MEASURE.format(**values))
+    measures = "\n".join(measures)
+    names = [parameter(kind, edge) for kind in kinds for edge in edges[kind]]
     updates = "\n".join(f"alterparam {name} = ${name}" .replace("$", "$&") for name in names)
     return CALIBRATION.format(stop=stop, measures=measures, names=" ".join(names), updates=updates)
 
@@ -377,12 +412,107 @@ def replica_sequence():
     return operations
 
 
+# ACCESS LATCH AND RDONE CHAIN STRIKES
+
+# Node, net in the macro and its level between accesses. During a read each node
+# holds the other level.
+LATCH_NODES = [("active_a", "xdut.xreplica.active_a", 0),
+               ("active_b", "xdut.xreplica.active_b", 0),
+               ("active_n_a", "xdut.xreplica.active_n_a", 1),
+               ("active_n_b", "xdut.xreplica.active_n_b", 1),
+               ("active", "xdut.xreplica.active", 0)]
+CHAIN_NODES = [("done_fast", "xdut.xreplica.done_fast", 0),
+               ("done_margin", "xdut.xreplica.done_margin", 0),
+               ("done_n", "xdut.done_n", 1),
+               ("done", "xdut.xreplica.done", 0),
+               ("rdone_1", "xdut.xreplica.rdone_1", 1),
+               ("rdone", "xdut.rdone", 0)]
+
+# Read strikes of each node: mode, edge and where after it (a fraction of the
+# wordline pulse, or ns). The latch is struck early in the wordline pulse, as SAE
+# is due, and 0.4 ns after RDONE, once RDONE has cleared PCH_REQ (0.29 ns at
+# sf_cold) and the latch holds itself. The chain is struck 0.1 ns after RDONE,
+# with every node at its active level.
+LATCH_READ_STRIKES = [("fast", "wl", 0.2), ("fast", "wl", 0.5), ("fast", "rdone", 0.4)]
+CONTROL_READ_STRIKES = {"active_a": LATCH_READ_STRIKES,
+                        "active_b": LATCH_READ_STRIKES,
+                        "active_n_a": LATCH_READ_STRIKES,
+                        "active_n_b": LATCH_READ_STRIKES,
+                        "active": LATCH_READ_STRIKES,
+                        "done_fast": [("fast", "rdone", 0.1)],
+                        "done_margin": [("margin", "rdone", 0.1)],
+                        "done_n": [("fast", "rdone", 0.1)],
+                        "done": [("fast", "rdone", 0.1)],
+                        "rdone_1": [("fast", "rdone", 0.1)],
+                        "rdone": [("fast", "rdone", 0.1)]}
+CONTROL_HOLD_NS = 3.0
+CONTROL_WINDOW_NS = (0.6, 4.0)  # from the scheduled edge to past RDONE of a margin read at sf_cold
+STRUCK_WORDS = {1: 2, 0: 3}     # far-row column address holding each value, never written
+SPARE_COLUMN = 3                # words of rows 0 to 14 that the checks write
+
+
+def control_strike(target, net, holds, after=None, where=None):
+    """In hold, CONTROL_HOLD_NS after the idle edge, or at where after the read's edge."""
+    if after == "wl":
+        fraction, delay, suffix = where, None, f"wl{round(where * 100)}"
+    else:
+        fraction, delay, suffix = None, where if after else CONTROL_HOLD_NS, after or "hold"
+    return {"node": net, "target": target, "holds": holds, "charge_fc": 40, "after": after, "fraction": fraction,
+            "delay_ns": delay, "label": f"{target}_{suffix}"}
+
+
+def control_case(strike, struck_mode, value, memory):
+    """A struck cycle and the accesses that check it, tagged with the struck node.
+
+    The struck cycle is an idle cycle or a read of the far-row word holding value.
+    A write then flips a word of rows 0 to 14, which is read back, and the far-row
+    word is read again."""
+    spare = next(row for row in range(FAR_ROW) if memory[row] == value)
+    memory[spare] = 1 - value
+    far_word = STRUCK_WORDS[value]
+    if strike["after"]:
+        struck = op("read", FAR_ROW, far_word, struck_mode, measure=True, strike=[strike])
+    else:
+        struck = op("idle", FAR_ROW, far_word, "fast", strike=[strike])
+    operations = [struck, op("write", spare, SPARE_COLUMN, "fast", [1 - value] * 4),
+                  op("read", spare, SPARE_COLUMN, "fast", measure=True),
+                  op("read", FAR_ROW, far_word, "fast", measure=True)]
+    for operation in operations:
+        operation["target"] = strike["target"]
+    return operations
+
+
+def control_sequence(nodes):
+    """Each node struck in an idle cycle and in a read while it holds its active level.
+
+    Every read returns the opposite word to the read before it, so that DOUT has an
+    edge. A read strike takes the word opposite to the last read, and a hold strike
+    the word last read, whose spare then reads opposite to it."""
+    operations = [op("read", FAR_ROW, 3, "fast"), op("read", FAR_ROW, 2, "margin")]
+    last = 1
+    memory = {row: make_array.checkerboard(row, SPARE_COLUMN) for row in range(FAR_ROW)}
+    for target, net, idle in nodes:
+        operations += control_case(control_strike(target, net, idle), "fast", last, memory)
+        for mode, after, where in CONTROL_READ_STRIKES[target]:
+            last = 1 - last
+            operations += control_case(control_strike(target, net, 1 - idle, after, where), mode, last, memory)
+    for operation in operations:
+        if operation["op"] != "idle":
+            operation["window_ns"] = CONTROL_WINDOW_NS
+    return operations
+
+
 def main():
     signals = stimulus.SIGNALS
     write_strike_bench("strike", "40 and 100 fC strikes in hold and with the wordline open", strike_sequence(),
                        signals)
     write_strike_bench("strike_replica", "40 fC strikes on the replica bitlines", replica_sequence(),
                        signals + ["xdut.rdone"])
+    # Two decks, so that CI runs them side by side
+    for name, title, nodes in (("strike_latch", "40 fC strikes on the access latch", LATCH_NODES),
+                               ("strike_chain", "40 fC strikes on the RDONE chain", CHAIN_NODES)):
+        nets = [net for _, net, _ in nodes if net not in signals]
+        write_strike_bench(name, title, control_sequence(nodes), signals + nets)
 
 
 if __name__ == "__main__":

@@ -9,9 +9,10 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-from make_strike import TIMING, strike_seconds  # noqa: E402
+from make_strike import TIMING, parameter, strike_seconds, timed_edges  # noqa: E402
 
 LABELS = {"wl": "wl", "pre_n": "pre_n"}
+REFERENCES = {"pre_n": "xdut.pre_n", "rdone": "xdut.rdone"}
 
 
 def wordline(cycle):
@@ -20,7 +21,7 @@ def wordline(cycle):
 
 
 def reference(cycle, after):
-    return wordline(cycle) if after == "wl" else "xdut.pre_n"
+    return wordline(cycle) if after == "wl" else REFERENCES[after]
 
 
 def rising_edge(signals, cycle, name, vdd):
@@ -54,7 +55,7 @@ def read_timing(path, strikes):
             values[name.strip()] = float(number)
         except ValueError:
             raise MeasureError(f"{path}: no name = number in {line!r}") from None
-    needed = {f"{edge}_{strike['kind']}" for strike in strikes if strike["after"] for edge in ("rise", "width", "pre")}
+    needed = {parameter(kind, edge) for kind, edges in timed_edges(strikes).items() for edge in edges}
     missing = sorted(needed - set(values))
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
@@ -173,6 +174,55 @@ def replica_figures(signals, plan, vdd, timing):
     return result
 
 
+# ACCESS LATCH AND RDONE CHAIN STRIKES
+
+def strikes_off_level(signals, plan, vdd, timing):
+    """Strikes whose node was not within 10% of VPWR of the level it should hold at onset."""
+    time = signals["time"]
+    count = 0
+    for strike in plan["strikes"]:
+        level = measure.value_at(time, measure.vector(signals, strike["node"]), strike_time(strike, timing)) / vdd
+        count += int(level < 0.9 if strike["holds"] else level > 0.1)
+    return count
+
+
+def precharge_open(signals, cycles, vdd):
+    """Cycles that end with PRE_N above 10% of VPWR, the precharge still off at the next clock edge."""
+    time, precharge = signals["time"], measure.vector(signals, "xdut.pre_n")
+    return sum(1 for cycle in cycles
+               if measure.value_at(time, precharge, (cycle["clock_ns"] + cycle["period_ns"]) * 1e-9) > 0.1 * vdd)
+
+
+def failed_checks(signals, cycles, vdd):
+    """For each struck node, read bits wrong plus cycles left with the precharge off,
+    over its struck cycles and the accesses after them."""
+    targets = {}
+    for cycle in cycles:
+        if cycle.get("target"):
+            targets.setdefault(cycle["target"], []).append(cycle)
+    if not targets:
+        raise MeasureError("no struck node in the plan")
+    return {target: measure.read_errors(signals, group, vdd) + precharge_open(signals, group, vdd)
+            for target, group in targets.items()}
+
+
+def control_figures(signals, plan, vdd, timing):
+    cycles = plan["cycles"]
+    result = {"errors": measure.read_errors(signals, cycles, vdd),
+              "precharge_open": precharge_open(signals, cycles, vdd)}
+    for target, count in failed_checks(signals, cycles, vdd).items():
+        result[f"harm_{target}"] = count
+    result["strikes_off_level"] = strikes_off_level(signals, plan, vdd, timing)
+    offsets = strike_offsets(signals, plan, vdd, "rdone", timing)
+    result["strike_after_rdone_min_ns"] = min(offsets) * 1e9
+    result["strike_after_rdone_max_ns"] = max(offsets) * 1e9
+    if any(strike["after"] == "wl" for strike in plan["strikes"]):
+        fractions = pulse_fractions(signals, plan, vdd, timing)
+        result["strike_fraction_min"] = min(fractions)
+        result["strike_fraction_max"] = max(fractions)
+    return result
+
+
 def figures(bench, plan, signals, storage, timing=None):
     cycles = plan["cycles"]
     vdd = measure.supply(signals)
@@ -181,6 +231,8 @@ def figures(bench, plan, signals, storage, timing=None):
         result.update(access_figures(signals, plan, vdd, timing))
     elif bench == "strike_replica":
         result = replica_figures(signals, plan, vdd, timing)
+    elif bench in ("strike_latch", "strike_chain"):
+        result = control_figures(signals, plan, vdd, timing)
     else:
         raise MeasureError(f"unknown bench {bench}")
     result["midrail_nodes"] = measure.midrail_nodes(storage, cycles, vdd)
@@ -194,7 +246,7 @@ def compute(bench, plan, signals, storage, folder):
 
 
 def main(argv=None):
-    return measure.run(argv, "strike_measure", compute, ["strike", "strike_replica"])
+    return measure.run(argv, "strike_measure", compute, ["strike", "strike_replica", "strike_latch", "strike_chain"])
 
 
 if __name__ == "__main__":

@@ -102,8 +102,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - R3-1
      - serious
      - Gate delays and not the replica set the sense timing. Every bitline of the row swung to ground, margin mode added under 0.1 ns, and a read cost 6.09 pJ.
-     - Wordlines divided by column address, so a read opens only the four columns of its word. One replica wordline for each tap, each a copy of a column enable and a row driver. The detectors' NOR (DONE_N) closes the wordline in the decoder's column enables and fires SAE, four and five gates on. The margin tap is one replica cell against more than a column's load.
-     - ``read``: project rows split_fast, margin_later and margin_wider and the locked read_energy, every corner; ``decoder``: done_to_wl_ns and done_to_rwl_ns printed. margin_wider and read_energy stay in ``signoff/pending`` (see Design failures, Macro).
+     - Wordlines divided by column address, so a read opens only the four columns of its word. One replica wordline for each tap, driven by a quarter-size column enable two gates ahead of the real wordline. The tap detectors fire SAE through one OAI21 and the SAE driver, and their NOR (DONE_N) closes the wordline in the decoder's column enables, four gates on. The margin tap is one replica cell against more than a column's load.
+     - ``read``: project rows split_fast, margin_later and margin_wider and the locked read_energy, every corner; ``decoder``: done_to_wl_ns and done_to_rwl_ns printed. read_energy stays in ``signoff/pending`` (see Design failures, Macro).
    * - R3-2
      - serious
      - The sense amplifier was a double-tail latch, not the StrongARM that the specification names.
@@ -122,8 +122,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - R3-5
      - serious
      - Storage outside the cells was plain CMOS: 40 fC on a DOUT latch node inverted a read value.
-     - DICE DOUT latch with set and reset stacks that conduct only while SAE is high, one driver for each forced node and DOUT through a guard gate. The access latch and the RDONE chain are not struck yet.
-     - ``latch_strike`` (every latch, stack and driver node, SET_N and RESET_N, in hold and in a read, every corner). Strikes on the access latch and the RDONE chain are listed in ``signoff/pending``.
+     - DICE DOUT latch with set and reset stacks that conduct only while SAE is high, one driver for each forced node and DOUT through a guard gate. The access latch became a DICE latch too, set through a stack of its own on each complement node and read through a guard gate, after 40 fC on a node of the plain latch turned the precharge on under an open wordline.
+     - ``latch_strike`` (every latch, stack and driver node, SET_N and RESET_N, in hold and in a read, every corner); ``strike_latch`` and ``strike_chain`` (project rows, the four latch nodes, its output and the six nodes of the RDONE chain, at sf_cold). The latch's output row stays in ``signoff/pending``.
    * - R3-6
      - minor
      - Sense-amplifier kickback pulled the isolated data line and the high bitline down.
@@ -172,7 +172,7 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - D-2
      - serious
      - Weaker access devices would break the write at the weak-write corner.
-     - Access devices sized for the write first (0.64 um), with a DC write-margin row. The kit's sf corner is fast NMOS and slow PMOS, so the weak write is fs_hot.
+     - Access devices sized for the write first (0.64 um), with a DC write-margin row. The kit's sf corner is fast NMOS and slow PMOS, so the weak write is fs_hot. The bitline is not slowed at all. The replica wordline leads the real one by two gates instead, so SAE comes with the bitline about 1 V off the rail and the margin split is 0.25 V or more wider (Design failures, Macro).
      - ``cell_write_margin`` (every corner, 20 samples at tt), ``cell_write``.
    * - D-3
      - serious

@@ -52,6 +52,15 @@ XPB mid2 B mid1 VPWR sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29
 XPC Y C mid2 VPWR sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends nor3
 
+.subckt oai21 A1 A2 B Y VPWR VGND wn=0.84 wp=1.68
+XNA1 Y A1 mid VGND sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNA2 Y A2 mid VGND sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XNB mid B VGND VGND sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XPA1 pmid A1 VPWR VPWR sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPA2 Y A2 pmid VPWR sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XPB Y B VPWR VPWR sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends oai21
+
 * Gate load of the 15 other rows' local gates on a column enable.
 .subckt gate_load A VPWR VGND
 XN VGND A VGND VGND sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0 $ 15 x 0.84 um

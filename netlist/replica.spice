@@ -21,7 +21,7 @@ XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_fast_w} l=1.0 ad=0 as=0 p
 * fires after the bitline being read has moved well past the fast tap's split.
 .subckt replica_margin RBL RWL PRE_N VPWR VGND
 Xcell0 RBL RWL VPWR VGND replica_cell
-XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the column precharge
+XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the column's, against the tap capacitor after a reset
 XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_margin_w} l=2.5 ad=0 as=0 pd=0 ps=0 $ gate capacitor, ratio to the column sets the margin delay
 .ends replica_margin
 
@@ -49,20 +49,20 @@ Crwl_margin RWL_MARGIN VGND 12f
 * A NOR of the two bitlines of a tap fires only when both have fallen, so one
 * struck bitline can make the access late but never early. Only the chosen tap's
 * wordline rises, so the taps need no select.
-Xdet_fast rbl_fa rbl_fb done_fast VPWR VGND nor2 wn=0.42 wp=1.68
-Xdet_margin rbl_ma rbl_mb done_margin VPWR VGND nor2 wn=0.42 wp=1.68
+Xdet_fast rbl_fa rbl_fb done_fast VPWR VGND nor2 wn=0.42 wp=3.36 $ wide pull-up, its rise starts SAE
+Xdet_margin rbl_ma rbl_mb done_margin VPWR VGND nor2 wn=0.42 wp=1.68 $ not widened: a higher trip point lost the first request after a reset at ss_cold
 Xdone_n done_fast done_margin DONE_N VPWR VGND nor2 wn=1.68 wp=3.36 $ four column and two tap gates, the write enable and 40 um
 Cdone_n DONE_N VGND 6f $ estimate, 40 um to the decoder
-Xdone DONE_N done VPWR VGND inv wn=1.26 wp=2.52 lp=0.18 $ SAE gate and the RDONE chain, first in the SAE path
+Xdone DONE_N done VPWR VGND inv wn=1.26 wp=2.52 lp=0.18 $ RDONE chain
 Xrdone_1 done rdone_1 VPWR VGND inv wn=0.84 wp=1.68
 Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 lp=0.18 $ sequencer reset and end of access
 
 * SENSE ENABLE
 * Only while an access is active, so a reset or a late bitline cannot fire it. The
-* read and active terms are ready long before the detector, so done meets a NAND2.
+* read and active terms are ready long before the detectors.
 Xsense_en_n SAE_EN active sense_en_n VPWR VGND nand2
 Xsense_en sense_en_n sense_en VPWR VGND inv
-Xsae_n done sense_en sae_n VPWR VGND nand2 wn=2.52 wp=1.68 $ fast fall into the 12.6 um SAE driver
+Xsae_n done_fast done_margin sense_en sae_n VPWR VGND oai21 wn=2.52 wp=1.68 $ straight from the detectors, two gates ahead of DONE_N
 Xsae sae_n SAE VPWR VGND inv wn=4.2 wp=8.4 lp=0.18 $ four sense amplifiers and DOUT latches, mux gating and 80 um, about 150 fF
 Csae SAE VGND 12f $ estimate, 80 um across the slices
 
@@ -88,10 +88,41 @@ Xend end_n end VPWR VGND inv
 
 * ACCESS LATCH
 * Set by PCH_REQ at the start of an access and reset at its end or by RST_N, so the
-* precharge stays off from the request until the interlocks above let it go.
+* precharge stays off from the request until the interlocks above let it go. It is a
+* DICE latch, because one struck node of a plain latch turned the precharge on under
+* an open wordline or left it off after an access.
 Xreset RST_N reset VPWR VGND inv
-Xactive_n PCH_REQ active active_n VPWR VGND nor2
-Xactive end active_n reset active VPWR VGND nor3
+
+* Set pulls both complement nodes low, each through a stack of its own, and only
+* while the access is not ending and RST_N is high, so reset always wins.
+XNS2 active_n_a PCH_REQ set_a1 VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three in series against a storage pull-up at fs_hot
+XNE2 set_a1 end_n set_a2 VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNR2 set_a2 RST_N VGND VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNS4 active_n_b PCH_REQ set_b1 VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNE4 set_b1 end_n set_b2 VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNR4 set_b2 RST_N VGND VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Reset pulls both true nodes low
+XNC1 active_a end VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR1 active_a reset VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNC3 active_b end VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR3 active_b reset VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* DICE storage
+XPL1 active_a active_n_b VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ raises the complement pair at reset, which sets the precharge time
+XNL1 active_a active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL2 active_n_a active_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNL2 active_n_a active_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL3 active_b active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNL3 active_b active_n_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL4 active_n_b active_b VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNL4 active_n_b active_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Guard gate: active follows the complement pair only while both nodes agree
+XPG2 guard_p active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the precharge driver and the sense enable
+XPG4 active active_n_b guard_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNG4 active active_n_b guard_n VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNG2 guard_n active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PRECHARGE DRIVER
 Xpre_1 active pre_1 VPWR VGND inv wn=0.84 wp=1.68

@@ -1,6 +1,6 @@
 * ROW DECODER
 
-* Wordlines are divided by column address: WLr_c opens the 16 cells of row r at
+* Wordlines are divided by column address: WLr_c opens the four cells (16 access gates) of row r at
 * columns c, c+4, c+8 and c+12, which are the four bits of one word.
 .subckt row_decoder RA0 RA1 RA2 RA3 SEL0 SEL1 SEL2 SEL3 FAST_TAP ACT PRE_N DONE_N WDEN
 + WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
@@ -94,22 +94,16 @@ Xrow14 pa2 pb3 cen0 cen1 cen2 cen3 WL14_0 WL14_1 WL14_2 WL14_3 VPWR VGND decoder
 Xrow15 pa3 pb3 cen0 cen1 cen2 cen3 WL15_0 WL15_1 WL15_2 WL15_3 VPWR VGND decoder_row
 
 * REPLICA WORDLINE DRIVERS
-* One for each tap, a quarter-size copy of a column enable and its load followed by
-* a row's local driver, so each replica wordline follows the real one at a quarter
-* of the enable's charge. Only the chosen tap's wordline rises.
+* One for each tap, a quarter-size column enable that drives the replica wordline
+* itself, so the replica wordline rises and falls two gates ahead of the real one.
+* The lead makes up for the detector and SAE gates, so SAE comes early in the bitline's
+* fall. The real wordline falls two gates after the replica's and PRE_N eight gates
+* after it, through rwl_low and the access latch. Only the chosen tap's wordline rises.
 Xfast_n FAST_TAP fast_n VPWR VGND inv
-Xtap_fast_n DONE_N FAST_TAP en tap_fast_n VPWR VGND nand3 wn=0.42 wp=0.42
-Xtap_margin_n DONE_N fast_n en tap_margin_n VPWR VGND nand3 wn=0.42 wp=0.42
-Xtap_fast tap_fast_n tap_fast VPWR VGND inv wn=0.42 wp=0.84
-Xtap_margin tap_margin_n tap_margin VPWR VGND inv wn=0.42 wp=0.84
-Xtap_fast_load tap_fast VPWR VGND tap_load
-Xtap_margin_load tap_margin VPWR VGND tap_load
-Ctap_fast tap_fast VGND 2.4f $ quarter of a column enable's wire
-Ctap_margin tap_margin VGND 2.4f
-Xrwl_fast_n tap_fast VPWR rwl_fast_n VPWR VGND nand2
-Xrwl_fast rwl_fast_n RWL_FAST VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ as a row's wordline driver
-Xrwl_margin_n tap_margin VPWR rwl_margin_n VPWR VGND nand2
-Xrwl_margin rwl_margin_n RWL_MARGIN VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
+Xtap_fast_n DONE_N FAST_TAP en tap_fast_n VPWR VGND nand3 wn=0.84 wp=0.84
+Xtap_margin_n DONE_N fast_n en tap_margin_n VPWR VGND nand3 wn=0.84 wp=0.84
+Xrwl_fast tap_fast_n RWL_FAST VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ as a row's wordline driver
+Xrwl_margin tap_margin_n RWL_MARGIN VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
 
 * WRITE ENABLE
 * Dropped by DONE_N with the wordline, so the write drivers never fight the precharge.
@@ -131,9 +125,3 @@ Xlocal1 local1_n WL_1 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
 Xlocal2 local2_n WL_2 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
 Xlocal3 local3_n WL_3 VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
 .ends decoder_row
-
-* Three of the other rows' local gates: with the real one, a quarter of a column enable's load.
-.subckt tap_load A VPWR VGND
-XN VGND A VGND VGND sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0 as=0 pd=0 ps=0
-XP VPWR A VPWR VPWR sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0 as=0 pd=0 ps=0
-.ends tap_load

@@ -161,6 +161,112 @@ class ReplicaShift(unittest.TestCase):
             strike_measure.rdone_shifts(signals, self.plan(), VDD)
 
 
+CONTROL_EDGES = [5.0, 17.0, 29.0, 41.0]
+
+
+def control_signals(falls=None, douts=None):
+    """Four fast reads. WL15_3 crosses half VPWR at the edge plus 2.1 and 2.9 ns, RDONE at
+    plus 2.5 and 3.3 ns, PRE_N at plus 1.0 and 4.0 ns unless falls gives another fall for
+    the cycle, and ACTIVE is above 90% from plus 0.68 to 3.5 ns. DOUT is low unless given."""
+    precharge = [(0, 0)]
+    for number, edge in enumerate(CONTROL_EDGES):
+        fall = edge + (falls or {}).get(number, 3.9)
+        precharge += [(edge + 0.9, 0), (edge + 1.1, VDD), (fall, VDD), (fall + 0.2, 0)]
+    waves = {"clk": clock(CONTROL_EDGES), "vpwr": [(0, VDD), (STOP_NS, VDD)],
+             "xdut.wl15_3": pulses([edge + 2.0 for edge in CONTROL_EDGES]),
+             "xdut.rdone": pulses([edge + 2.4 for edge in CONTROL_EDGES]),
+             "xdut.pre_n": precharge + [(STOP_NS, 0)],
+             "xdut.xreplica.active": pulses([edge + 0.5 for edge in CONTROL_EDGES], width_ns=2.8)}
+    for bit in range(4):
+        waves[f"dout{bit}"] = (douts or {}).get(bit, [(0, 0), (STOP_NS, 0)])
+    return sample(waves)
+
+
+class ControlStrikes(unittest.TestCase):
+    EDGES = CONTROL_EDGES
+    # as the deck would measure them from the waveforms above
+    TIMING = {"rise_fast": 2.1 * NS, "width_fast": 0.8 * NS, "pre_fast": 1.0 * NS, "rdone_fast": 2.5 * NS}
+
+    def signals(self, open_cycle=None, douts=None):
+        # PRE_N of open_cycle falls 4 ns after the next edge
+        return control_signals({open_cycle: 16.0}, douts)
+
+    def strike(self, cycle, after, holds=1, delay_ns=None, fraction=None):
+        return {"node": "xdut.xreplica.active", "holds": holds, "after": after, "kind": "fast", "cycle": cycle,
+                "clock_ns": self.EDGES[cycle], "delay_ns": delay_ns, "fraction": fraction}
+
+    def plan(self, strikes, targets=("a", "a", "b", "b")):
+        cycles = [read(edge, [0] * 4, target=target) for edge, target in zip(self.EDGES, targets)]
+        return {"cycles": cycles, "strikes": strikes}
+
+    def test_known_offsets_after_rdone(self):
+        plan = self.plan([self.strike(0, "rdone", delay_ns=0.1), self.strike(2, "rdone", delay_ns=0.3)])
+        offsets = strike_measure.strike_offsets(self.signals(), plan, VDD, "rdone", self.TIMING)
+        self.assertEqual([round(offset / NS, 3) for offset in offsets], [0.1, 0.3])
+        late = dict(self.TIMING, rdone_fast=2.7 * NS)
+        offsets = strike_measure.strike_offsets(self.signals(), plan, VDD, "rdone", late)
+        self.assertEqual([round(offset / NS, 3) for offset in offsets], [0.3, 0.5])
+
+    def test_off_level(self):
+        strikes = [self.strike(0, "rdone", 1, delay_ns=0.1),  # active high: right
+                   self.strike(1, None, 1, delay_ns=8.0),     # active low: wrong
+                   self.strike(2, None, 0, delay_ns=8.0),     # right
+                   self.strike(3, "rdone", 0, delay_ns=0.1)]  # wrong
+        self.assertEqual(strike_measure.strikes_off_level(self.signals(), self.plan(strikes), VDD, self.TIMING), 2)
+
+    def test_half_level_is_off_for_both(self):
+        # ACTIVE rises from 0 at the edge plus 0.5 ns to VPWR at plus 0.7 ns
+        strikes = [self.strike(0, None, 1, delay_ns=0.6), self.strike(1, None, 0, delay_ns=0.6)]
+        self.assertEqual(strike_measure.strikes_off_level(self.signals(), self.plan(strikes), VDD, self.TIMING), 2)
+
+    def test_precharge_open_counts_its_cycle(self):
+        for cycle in (0, 2):
+            signals = self.signals(open_cycle=cycle)
+            cycles = self.plan([])["cycles"]
+            self.assertEqual(strike_measure.precharge_open(signals, cycles, VDD), 1)
+            self.assertEqual(strike_measure.precharge_open(signals, cycles[cycle + 1:], VDD), 0)
+        self.assertEqual(strike_measure.precharge_open(self.signals(), self.plan([])["cycles"], VDD), 0)
+
+    def test_precharge_late_but_back_is_no_harm(self):
+        # PRE_N of the first read falls 8 ns after its edge, 4 ns before the next
+        signals = control_signals({0: 8.0})
+        self.assertEqual(strike_measure.precharge_open(signals, self.plan([])["cycles"], VDD), 0)
+
+    def test_failed_checks_by_node_in_both_orders(self):
+        # DOUT1 and DOUT2 read 1 in the read at 29 ns (sampled at 41 ns), DOUT3 in the read at 5 ns
+        douts = {1: [(0, 0), (35.0, 0), (35.2, VDD), (45.0, VDD), (45.2, 0), (STOP_NS, 0)],
+                 2: [(0, 0), (35.0, 0), (35.2, VDD), (45.0, VDD), (45.2, 0), (STOP_NS, 0)],
+                 3: [(0, 0), (15.0, 0), (15.2, VDD), (20.0, VDD), (20.2, 0), (STOP_NS, 0)]}
+        signals = self.signals(open_cycle=1, douts=douts)
+        result = strike_measure.failed_checks(signals, self.plan([])["cycles"], VDD)
+        self.assertEqual(result, {"a": 2, "b": 2})
+        result = strike_measure.failed_checks(signals, self.plan([], ("b", "a", "a", "a"))["cycles"], VDD)
+        self.assertEqual(result, {"b": 1, "a": 3})
+        result = strike_measure.failed_checks(signals, self.plan([], ("a", "b", "a", None))["cycles"], VDD)
+        self.assertEqual(result, {"a": 3, "b": 1})
+
+    def test_no_struck_node_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.failed_checks(self.signals(), self.plan([], (None,) * 4)["cycles"], VDD)
+
+    def test_extremes_in_both_orders(self):
+        for delays in ((0.1, 0.4), (0.4, 0.1)):
+            strikes = [self.strike(0, "rdone", delay_ns=delays[0]), self.strike(2, "rdone", delay_ns=delays[1]),
+                       self.strike(1, "wl", fraction=0.5)]
+            result = strike_measure.control_figures(self.signals(), self.plan(strikes), VDD, self.TIMING)
+            self.assertAlmostEqual(result["strike_after_rdone_min_ns"], 0.1, delta=0.005)
+            self.assertAlmostEqual(result["strike_after_rdone_max_ns"], 0.4, delta=0.005)
+            self.assertAlmostEqual(result["strike_fraction_min"], 0.5, delta=0.01)
+
+    def test_missing_node_or_rdone_fails(self):
+        strikes = [self.strike(0, "rdone", delay_ns=0.1), self.strike(1, "wl", fraction=0.5)]
+        for name in ("xdut.rdone", "xdut.xreplica.active", "xdut.pre_n"):
+            signals = self.signals()
+            del signals[name]
+            with self.assertRaises(measure.MeasureError):
+                strike_measure.control_figures(signals, self.plan(strikes), VDD, self.TIMING)
+
+
 class Timing(unittest.TestCase):
     STRIKES = [{"after": "wl", "kind": "fast"}, {"after": None, "kind": "fast"}]
 
@@ -174,6 +280,17 @@ class Timing(unittest.TestCase):
     def test_known_values(self):
         timing = self.read("rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = -1.25e-10\n")
         self.assertEqual(timing, {"rise_fast": 1.5e-9, "width_fast": 6.5e-10, "pre_fast": -1.25e-10})
+
+    def test_rdone_needed_only_by_strikes_after_it(self):
+        text = "rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = -1.25e-10\n"
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / strike_measure.TIMING
+            path.write_text(text)
+            strikes = self.STRIKES + [{"after": "rdone", "kind": "fast"}]
+            with self.assertRaises(measure.MeasureError):
+                strike_measure.read_timing(path, strikes)
+            path.write_text(text + "rdone_fast = 2.5e-09\n")
+            self.assertEqual(strike_measure.read_timing(path, strikes)["rdone_fast"], 2.5e-9)
 
     def test_missing_or_garbled_fails(self):
         with self.assertRaises(OSError):
@@ -227,6 +344,67 @@ class Files(unittest.TestCase):
         self.assertEqual(self.run_main(self.signals_text().replace("1.8", "1.8x", 1), self.RAW)[0], 1)
         self.assertEqual(self.run_main(self.signals_text(), self.RAW.replace("Values:", "Numbers:"))[0], 1)
         self.assertEqual(self.run_main(self.signals_text(), self.RAW, {"steps": []})[0], 1)
+
+
+class ControlFiles(unittest.TestCase):
+    RAW = Files.RAW
+    TIMING_TEXT = "rise_fast = 2.1e-09\nwidth_fast = 8e-10\npre_fast = 1e-09\nrdone_fast = 2.5e-09\n"
+
+    def signals_text(self):
+        # two fast reads of 0000 and 1111, the second struck 0.1 ns after RDONE
+        signals = control_signals(douts={bit: [(0, 0), (20.0, 0), (20.2, VDD), (STOP_NS, VDD)] for bit in range(4)})
+        names = list(signals)
+        lines = [" ".join(names)]
+        step = 5
+        lines += [" ".join(f"{signals[name][index]:.6g}" for name in names)
+                  for index in range(0, len(signals["time"]), step)]
+        return "\n".join(lines) + "\n"
+
+    def plan(self):
+        cycles = [read(5.0, [0] * 4, target="active"), read(17.0, [1] * 4, target="active")]
+        strikes = [{"node": "xdut.xreplica.active", "holds": 1, "after": "rdone", "kind": "fast", "cycle": 1,
+                    "clock_ns": 17.0, "delay_ns": 0.1, "fraction": None},
+                   {"node": "xdut.xreplica.active", "holds": 1, "after": "wl", "kind": "fast", "cycle": 0,
+                    "clock_ns": 5.0, "delay_ns": None, "fraction": 0.2}]
+        return {"cycles": cycles, "strikes": strikes}
+
+    def run_main(self, plan=None, timing_text=TIMING_TEXT, signals_text=None, bench="strike_latch"):
+        extra = {strike_measure.TIMING: timing_text} if timing_text is not None else {}
+        return run_command(strike_measure.main, bench, plan or self.plan(),
+                           signals_text or self.signals_text(), self.RAW, extra)
+
+    def test_good_files(self):
+        code, out = self.run_main()
+        self.assertEqual(code, 0)
+        self.assertIn("errors = 0", out)
+        self.assertIn("harm_active = 0", out)
+        self.assertIn("strikes_off_level = 0", out)
+        self.assertIn("strike_after_rdone_min_ns = 0.1", out)
+        self.assertIn("strike_fraction_min = 0.2", out)
+
+    def test_chain_without_wordline_strikes(self):
+        plan = self.plan()
+        plan["strikes"] = plan["strikes"][:1]
+        code, out = self.run_main(plan, bench="strike_chain")
+        self.assertEqual(code, 0)
+        self.assertIn("strike_after_rdone_max_ns = 0.1", out)
+        self.assertNotIn("strike_fraction_min", out)
+
+    def test_wrong_word_is_harm(self):
+        plan = self.plan()
+        plan["cycles"][1]["expect"] = [1, 1, 0, 1]
+        code, out = self.run_main(plan)
+        self.assertEqual(code, 0)
+        self.assertIn("harm_active = 1", out)
+
+    def test_missing_or_garbled_fails(self):
+        self.assertEqual(self.run_main(timing_text=None)[0], 1)
+        self.assertEqual(self.run_main(timing_text=self.TIMING_TEXT.replace("rdone_fast", "rdone"))[0], 1)
+        self.assertEqual(self.run_main(signals_text=self.signals_text().replace("xdut.rdone", "xdut.rdonx"))[0], 1)
+        plan = self.plan()
+        for cycle in plan["cycles"]:
+            del cycle["target"]
+        self.assertEqual(self.run_main(plan)[0], 1)
 
 
 if __name__ == "__main__":

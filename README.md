@@ -27,7 +27,7 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
 |---|---|---|
 | dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB; restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
 | row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, a static row select and four local drivers a row, one for each column address, column enables closed by DONE_N, matched READY path, one replica wordline driver for each tap |
-| replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, SAE, sense timeout, access latch reset by RST_N that holds PRE_N high until the wordlines are down and the sense amplifiers have split |
+| replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, SAE, sense timeout, a DICE access latch reset by RST_N that holds PRE_N high until the wordlines are down and the sense amplifiers have split |
 | col_slice | netlist/col_slice.spice, layout/col_slice.tcl | precharge x 4, 4:1 transmission-gate mux, write driver, StrongARM latch with eight input fingers in ABBA BAAB, DICE DOUT latch |
 | sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, read and fast flags cleared by RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
 | dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
@@ -37,9 +37,9 @@ Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitor
 
 ## Read and write
 
-A wordline is divided by column address. WLr_c opens the cells of row r at columns c, c + 4, c + 8 and c + 12, which are the four bits of one word, so a read discharges four bitlines and a write has no half-selected cell. The decoder's column enable for address c rises once PRE_N is high and READY has switched, and its local drivers open the wordline. The chosen tap's replica wordline rises with it, from a copy of the same gates and load.
+A wordline is divided by column address. WLr_c opens the cells of row r at columns c, c + 4, c + 8 and c + 12, which are the four bits of one word, so a read discharges four bitlines and a write has no half-selected cell. The decoder's column enable for address c rises once PRE_N is high and READY has switched, and its local drivers open the wordline. The chosen tap's replica wordline rises two gates ahead of it, because a quarter-size copy of the column enable drives it directly.
 
-The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, DONE_N falls. It closes the column enable, and so the wordline, and fires SAE in the replica, each a few gates on. A write always ends on the margin tap. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split or a sense timeout has passed. RST_N ends any access at once.
+The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the bitline is still about 1 V off the rail and the margin tap can widen the split. A write always ends on the margin tap. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split or a sense timeout has passed. RST_N ends any access at once.
 
 ## Pins
 
@@ -86,20 +86,20 @@ Our own rows (the cell alone, its write margin and open-wordline strikes, the sl
 
 ## Crossings
 
-Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim signoff/noodice.toml BENCHES --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The macro has no kit resistor or capacitor, only MOSFETs and plain wire estimates, so D and E gave the same figures as ss_cold and ff_hot to every printed digit. The runs were made on commit 2f0120a, and the decoder and replica_timeout again on 90235c1, whose decoder differs.
+Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim CONFIG BENCH --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The runs were made on the netlists of commit COMMIT_A, and cell_write_margin took 20 mismatch samples.
 
 | Bench | Figure (limit) | A | B | C | D | E |
 |---|---|---|---|---|---|---|
 | cell_write | write_ns (at most 1) | 0.220 | 0.090 | 0.143 | 0.196 | 0.110 |
 | cell_write_margin | write_trip_v (at least 0.162), lowest of 20 samples | 0.261 | 0.412 | 0.301 | 0.256 | 0.408 |
 | cell_strike | recovery_ns (at most 1) | 0.307 | 0.217 | 0.271 | 0.327 | 0.225 |
-| slice_rw | precharge_ns (at most 2.5) | 1.132 | 0.626 | 0.706 | 1.316 | 0.609 |
-| slice_sense | decision_ns (at most 0.3) | 0.312 | 0.120 | 0.235 | 0.288 | 0.157 |
-| decoder | enable_to_wl_ns (at most 0.6) | 0.540 | 0.263 | 0.408 | 0.568 | 0.296 |
-| replica_timeout | timeout_first_ns (at most 3) | 1.710 | 0.787 | 1.244 | 1.626 | 0.928 |
+| slice_rw | precharge_ns (at most 2.5) | 1.194 | 0.661 | 0.747 | 1.405 | 0.641 |
+| slice_sense | decision_ns (at most 0.3) | 0.310 | 0.120 | 0.234 | 0.287 | 0.157 |
+| decoder | enable_to_wl_ns (at most 0.6) | 0.542 | 0.270 | 0.410 | 0.572 | 0.296 |
+| replica_timeout | timeout_first_ns (at most 3) | 1.831 | 0.835 | 1.334 | 1.776 | 1.004 |
 | seq_tt | clk_to_ra_ns (at most 0.75) | 0.393 | 0.174 | 0.249 | 0.455 | 0.180 |
 
-Every count row (failed writes, cell upsets, also over 20 samples, slice read and sense errors, latch strike upsets, decoder one-hot errors) read zero at every crossing. The one miss is slice_decision_time at A: with a hot, slow NMOS the StrongARM latch regenerates about 30 ps more slowly than at -40 C, and a read of 1 decides in 0.312 ns. No locked corner has a slow NMOS at 125 C. The miss is listed in `signoff/pending`.
+Every count row (failed writes, cell upsets, also over 20 samples, slice read and sense errors, decoder one-hot errors) read zero at every crossing. The one miss is slice_decision_time at A: with a hot, slow NMOS the StrongARM latch regenerates about 30 ps more slowly than at -40 C, and a read of 1 decides in 0.310 ns. No locked corner has a slow NMOS at 125 C. The miss is listed in `signoff/pending`.
 
 ## Differences from the specification
 

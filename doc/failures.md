@@ -33,6 +33,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   9. Tail 5.0 um: 6.73 mV, decision 0.284 ns at ss_cold.
   10. Reset and equaliser PMOS 0.84 x 0.3 um, same W/L at four times the area: these devices are still partly on as SAE rises, and their mismatch was about 5 mV of the offset. Kept: 4.65 mV (signoff, 40 samples, `offset --corner tt --samples 40`), decision 0.29 ns at ss_cold.
   The first output inverter holds the full supply across its PMOS while SAE is low and leaked 130 nA at ff_hot at 0.15 um length. A high-threshold PMOS cured it but is not one of the devices the specification allows, so the device is a pfet_01v8 of 3.0 x 0.18 um: decision 0.286 ns at ss_cold and 0.277 ns at fs_hot (slice_sense, schematic, with the DICE DOUT latch).
+- slice_decision_time misses at the crossing of ss, 1.62 V and 125 C (0.310 ns, README, section Crossings). A 6 um tail gave 0.301 ns there (slice_sense, schematic) and was not kept, because the drawn slice needs a wider resizing of the sense amplifier (section Layout).
 - The DOUT latch became a DICE latch whose set and reset stacks conduct only while SAE is high, with a driver for each forced node and DOUT through a guard gate. Attempts (`latch_strike`, schematic, sf_cold):
   1. Plain inverters as drivers: 1 upset. A strike pulling the idle SET_N low after a decision of 0 forced X2 and X4 against X1 and X3, all four nodes went low and the guard gate drove DOUT high.
   2. Each driver a NOR with the opposite driver of its pair, at minimum size: 21 upsets, because the read strikes landed 1.0 ns after SAE while the new latch took 1.0 ns to bring DOUT to 90% at sf_cold.
@@ -44,7 +45,12 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   1. Rows in netlist order, one metal3 channel under each row: 20 x 101.8 um, 527 fF of wiring, 43 fF on SAE, decision 0.70 ns at tt and a wrong DOUT at every corner.
   2. Wider metal3 track pitch: 579 and 638 fF, worse. Metal4 trunks kept apart: 523 fF, 0.47 ns at tt.
   3. Vias at the channel end of each diffusion strip, swaps and flips within and between rows, a search over row order, rows packed to 92% of the width: 20 x 84 um, 402 fF, decision 0.40 ns at tt and 0.59 ns at ss_cold against 0.3 ns.
-  Scaling the extracted capacitance of attempt 1 by 0.3 gave 0.297 ns at tt, so the slice needs a hand placement of the sense amplifier and latch with short local wiring, not more routing passes. The macro benches still simulate the schematic slice.
+  Scaling the extracted capacitance of attempt 1 by 0.3 gave 0.297 ns at tt, so the slice needs a hand placement of the sense amplifier and latch with short local wiring, not more routing passes.
+- The sense amplifier and DOUT latch were then placed by hand as one block under the routed precharge, mux and write driver rows (`signoff sim signoff/col_slice.toml col_slice_sense`, extracted, one corner a run):
+  4. Sense amplifier only, latch still in routed rows, tail split into four fingers and the latch pair into two: 375 fF of wiring, 6 to 8 fF on out and drain, 21 fF on SAE, 0.333 ns at tt and 0.511 ns at ss_cold. With single fingers 0.336 and 0.488 ns. Narrow fingers fall in slower model bins.
+  5. The latch's input stage in the block, the A and B verticals mirrored, SAE on the centre line and the data-line trunks kept away from switching pins: 383 fF, 0.298 ns at tt and 0.451 ns at ss_cold. Uneven coupling between the two halves alone had cost 0.42 ns at tt.
+  6. The whole DOUT latch in the block, with the drain-node reset row between the input pair and the latch pair: 358 fF, out 6.0 fF, drain 5.7 fF, SAE 18 fF, 20 x 96 um. Decision 0.288 ns at tt, 0.232 at ff_hot, 0.355 at sf_cold, 0.409 at fs_hot and 0.432 at ss_cold. DOUT is wrong in the bench at ss_cold, sf_cold and fs_hot.
+  With every wiring capacitor of attempt 6 removed the drawn devices still take 0.290 ns at ss_cold, and the schematic with about 1 fF on each sense node takes 0.302 ns, so no placement meets 0.3 ns at ss_cold with these sizes. Most of the loss is the SAE edge. With 18 fF of wiring on SAE its 20 to 80% rise at ss_cold is 0.46 ns against 0.25 ns on the schematic, and the latch only starts once SAE is near VPWR less the PMOS threshold, because the reset devices hold the outputs until then. A stronger bench driver (buf_4 for buf_2) gave only 0.378 ns at ss_cold. Sizing trials on the drawn slice, none kept, gave at ss_cold: latch NMOS 0.18 um long 0.412 ns, with an 8 um tail as well 0.386 ns, and with 2 um output pull-downs as well 0.379 ns (0.237 ns at tt, 0.344 ns at fs_hot). The next step is in the circuit: a StrongARM that regenerates faster, and an SAE driver sized for the drawn load. The macro benches still simulate the schematic slice.
 
 ## Sequencer
 
@@ -74,7 +80,12 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   Attempts 5 to 8 and the budget below ran, by mistake, with the first cut's cell netlist: the private copy of the tree that they used kept a cell netlist built before the cell's repair, because make saw it as newer than the copied schematic. The CI run of commit 90235c1, with the repaired cell, gave 5.25 pJ at tt, and that of commit d50b1c8, with the stronger write path below, 5.40 pJ.
 
   The budget by block of attempt 8, for the fast read at 57 ns (ammeter copy of the read deck, tt): sequencer 0.59 pJ, input buffers 0.20, decoder 0.66, replica and interlocks 1.48 (SAE 0.57, PRE_N 0.32, the detector and RDONE chain 0.26, timeout 0.08, the rest 0.18), and the four slices 2.25 (each: precharge 0.07, mux 0.12, sense amplifier with its data-line precharge 0.23, DOUT latch 0.13). The bitline and data line still swing fully, because SAE comes 0.48 ns after the wordline at tt and the cell has discharged them by 0.45 ns. The row stays open; the largest items left are the SAE net (about 180 fF over four slices) and that full swing.
-- The fast-mode split stays near the rail at every corner, so the margin mode cannot widen it by 100 mV (project row margin_wider, -30 mV at tt). Making it narrower needs a slower bitline, which attempt 6 showed to cost more than the energy row allows.
+- The fast-mode split sat within about 0.2 V of the rail at every corner, so the margin mode could not widen it by 100 mV (margin_wider 42 mV at tt and -32 mV at ss_cold). The cell pulls the bitline at about 5 V/ns, and at tt SAE came 0.53 ns after the wordline: 0.19 ns to the fast detector, 0.08 ns more to DONE_N and 0.26 ns through done, the SAE NAND and the SAE driver. Attempts, read bench on the schematic, one corner a run:
+  1. A 125 fF gate capacitor on each data line (attempt 6 above) met the row but raised the read energy to 5.54 pJ.
+  2. SAE from the detectors through one OAI21, two gates ahead of DONE_N: 101 mV at tt and -2 mV at ss_cold. The detector's weak pull-up then set the time.
+  3. The fast detector's pull-up doubled, with a larger OAI21 and SAE driver: 142 mV at tt, 5.52 pJ.
+  4. Each replica wordline driven straight from its quarter-size column enable, two gates ahead of the real wordline, so that the lead makes up for the detector and SAE gates: 618 mV at tt. At ss_cold the first read after reset was lost. With the wider pull-up on the margin detector too, done_margin fell later while the margin tap's large capacitor recharged from reset, and the request met RDONE still high. The margin detector went back to 1.68 um and the margin tap's precharge device was doubled.
+  5. As 4 with the OAI21 and SAE driver of attempt 2, which is kept: 546 mV at tt, 402 at ss_cold, 691 at ff_hot and 245 at sf_cold, and 788 mV at fs_hot with the sizes of attempt 4. Read energy 5.37 pJ at tt. The CI run named in the README has the figures at every corner.
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
 
 - With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, CI run of commit 90235c1). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
@@ -90,4 +101,8 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   3. Cell PMOS 0.63 um wide: 10 bits.
   The row stays open at sf_cold. A fix must lift the struck node's restoring current without the standby cost, for example a shorter wordline pulse or a cell whose 0-nodes keep a pull-down that the struck node does not control.
   4. Restoring PMOS 1.26 x 0.18 um and access devices 0.64 um (see Cell): no upset in the cell-alone access-strike bench at any corner, and the cell leaks less than before. The macro strike bench now strikes every node at 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write.
-
+- 40 fC on the access latch did harm at sf_cold (the first deck of access-latch and RDONE-chain strikes, since split into strike_latch and strike_chain, schematic). The six nodes of the RDONE chain did none. Attempts:
+  1. The plain latch, a NOR2 and a NOR3: 10 checks on active and 1 on active_n. In an idle cycle a strike set the latch and left the precharge off until the next access ended. At 20% of the wordline pulse it pulled active low, so PRE_N fell under the open wordline, SAE lasted 72 ps and DOUT kept the old word.
+  2. A DICE latch: PCH_REQ pulls both complement nodes low, each through its own stack that also holds end_n and RST_N, end or reset pulls both true nodes low, and active comes through a guard gate on the complement pair. No harm from any of the four storage nodes, but still 10 checks on active, the guard gate's output. Read energy 5.52 pJ at tt against 5.37 pJ with the plain latch.
+  3. The same with 1.68 um set stacks and 0.84 um reset devices: the same counts, 5.48 pJ, and kept.
+  The guard gate's output is one node, like every node of the precharge and sense-enable drivers after it. The row stays open until those paths are doubled and joined by guard gates at PRE_N and SAE.
