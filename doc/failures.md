@@ -77,7 +77,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   7. No added capacitance, quarter-size replica wordline drivers, small fast-tap replica bitlines: 4.88 pJ with the first-cut sense amplifier and DOUT latch, 5.09 pJ with the StrongARM and 5.36 pJ with the DICE DOUT latch.
   8. StrongARM input fingers of 1.0 x 0.5 um in place of 2.0 x 0.5 um (offset sigma 5.8 mV), data-line precharge halved, SAE from a NAND2: 5.17 pJ (ammeter copy of the read deck). Halving the sense amplifier's reset PMOS gave 5.07 pJ but an offset sigma of 7.9 mV, too near the 10 mV row for a 40-sample spread, and was reverted.
 
-  Attempts 5 to 8 and the budget below ran, by mistake, with the first cut's cell netlist: the private copy of the tree that they used kept a cell netlist built before the cell's repair, because make saw it as newer than the copied schematic. The CI run of commit 90235c1, with the repaired cell, gave 5.25 pJ at tt, and that of commit d50b1c8, with the stronger write path below, 5.40 pJ.
+  Attempts 5 to 8 and the budget below ran, by mistake, with the first cut's cell netlist: the private copy of the tree that they used kept a cell netlist built before the cell's repair, because make saw it as newer than the copied schematic. Clean-clone CI runs of two earlier trees of this work, whose commits were not kept, gave 5.25 pJ at tt with the repaired cell and 5.40 pJ with the stronger write path below as well.
 
   The budget by block of attempt 8, for the fast read at 57 ns (ammeter copy of the read deck, tt): sequencer 0.59 pJ, input buffers 0.20, decoder 0.66, replica and interlocks 1.48 (SAE 0.57, PRE_N 0.32, the detector and RDONE chain 0.26, timeout 0.08, the rest 0.18), and the four slices 2.25 (each: precharge 0.07, mux 0.12, sense amplifier with its data-line precharge 0.23, DOUT latch 0.13). The bitline and data line still swing fully, because SAE comes 0.48 ns after the wordline at tt and the cell has discharged them by 0.45 ns. The row stays open; the largest items left are the SAE net (about 180 fF over four slices) and that full swing.
 - The fast-mode split sat within about 0.2 V of the rail at every corner, so the margin mode could not widen it by 100 mV (margin_wider 42 mV at tt and -32 mV at ss_cold). The cell pulls the bitline at about 5 V/ns, and at tt SAE came 0.53 ns after the wordline: 0.19 ns to the fast detector, 0.08 ns more to DONE_N and 0.26 ns through done, the SAE NAND and the SAE driver. Attempts, read bench on the schematic, one corner a run:
@@ -88,7 +88,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   5. As 4 with the OAI21 and SAE driver of attempt 2, which is kept: 546 mV at tt, 402 at ss_cold, 691 at ff_hot and 245 at sf_cold, and 788 mV at fs_hot with the sizes of attempt 4. Read energy 5.37 pJ at tt. The CI run named in the README has the figures at every corner.
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
 
-- With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, CI run of commit 90235c1). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
+- With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, in a clean-clone CI run of an earlier tree of this work whose commit was not kept). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
 
 ## Strike
 
