@@ -317,7 +317,7 @@ def hold_sequence():
 
 # STRIKES WHILE THE WORDLINE IS OPEN
 
-ACCESS_FRACTIONS = (0.2, 0.75)  # of the first pulse of each kind; later pulses of a kind ran up to 20% shorter
+ACCESS_FRACTIONS = (0.2, 0.7)  # of the first pulse of each kind; later pulses of a kind ran up to 23% shorter
 
 
 def word_strikes(column_address, fraction, charge_fc):
@@ -512,6 +512,8 @@ def main():
     for name, title, nodes in (("strike_latch", "40 fC strikes on the access latch", LATCH_NODES),
                                ("strike_chain", "40 fC strikes on the RDONE chain", CHAIN_NODES)):
         nets = [net for _, net, _ in nodes if net not in signals]
+        if "xdut.rdone" not in signals + nets:
+            nets.append("xdut.rdone")
         write_strike_bench(name, title, control_sequence(nodes), signals + nets)
 
 
