@@ -100,7 +100,7 @@ Xrow15 pa3 pb3 cen0 cen1 cen2 cen3 WL15_0 WL15_1 WL15_2 WL15_3 VPWR VGND decoder
 * fall. The real wordline falls two gates after the replica's and PRE_N eight gates
 * after it, through rwl_low and the access latch. Only the chosen tap's wordline rises.
 Xfast_n FAST_TAP fast_n VPWR VGND inv
-Xtap_fast_n DONE_N FAST_TAP en tap_fast_n VPWR VGND nand3 wn=0.84 wp=0.84
+Xtap_fast_n DONE_N FAST_TAP en tap_fast_n VPWR VGND nand3 wn=0.84 wp=0.84 $ half a column enable's NAND3, as its driver is half the column enable's inverter
 Xtap_margin_n DONE_N fast_n en tap_margin_n VPWR VGND nand3 wn=0.84 wp=0.84
 Xrwl_fast tap_fast_n RWL_FAST VPWR VGND inv wn=0.84 wp=1.68 lp=0.18 $ as a row's wordline driver
 Xrwl_margin tap_margin_n RWL_MARGIN VPWR VGND inv wn=0.84 wp=1.68 lp=0.18
