@@ -16,6 +16,19 @@ iverilog -g2012 -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#0 -o "$work/reset_gate
   "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" build/synth/sequencer.v tests/logic/sequencer_reset_tb.sv
 vvp -n "$work/reset_gates.vvp" > "$work/reset_gates.log"
 
+# MODEL BENCH
+# Reads, writes, resets and clock shapes around the real-number model, with the
+# block figures of the typical corner
+iverilog -g2012 -Wall -Wno-timescale -o "$work/model_tb.vvp" \
+  rtl/sequencer.sv model/noodice_model.sv tests/logic/noodice_model_tb.sv
+vvp -n "$work/model_tb.vvp" +params=model/params_tt.txt > "$work/model_tb.log"
+failures=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' "$work/model_tb.log")
+if [[ -z $failures ]]; then
+  echo "logic: the model bench printed no count" >&2
+  exit 1
+fi
+echo "failures = $failures"
+
 # FIGURE
 rtl=$(sed -n 's/^reset_unknowns = \([0-9]\+\)$/\1/p' "$work/reset_rtl.log")
 gates=$(sed -n 's/^reset_unknowns = \([0-9]\+\)$/\1/p' "$work/reset_gates.log")

@@ -124,14 +124,19 @@ def pwl(points):
     return " ".join(text)
 
 
-def stimulus_netlist(events):
-    lines = [HEADER, "* PIN DRIVERS", "* Each pin is driven by a kit buffer from its own supply, so the macro's supply",
-             "* current holds only the macro."]
+def pin_drivers(events):
+    lines = []
     for pin in PINS:
         source = pin.lower() + "_source"
         lines.append(f"Vpin_{pin.lower()} {source} 0 PWL({pwl(events[pin])})")
         lines.append(f"Xdrive_{pin.lower()} {source} 0 0 VDRIVE VDRIVE {pin} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def stimulus_netlist(events):
+    lines = [HEADER, "* PIN DRIVERS", "* Each pin is driven by a kit buffer from its own supply, so the macro's supply",
+             "* current holds only the macro."]
+    return "\n".join(lines + pin_drivers(events)) + "\n"
 
 
 SIGNALS = ["clk", "vpwr", "i(vvpwr)", "dout0", "dout1", "dout2", "dout3", "xdut.wl15_0", "xdut.wl15_1", "xdut.wl15_2",
@@ -145,8 +150,9 @@ def vector(name):
 
 # The transient starts from the .ic states with no operating point: ngspice's gmin
 # stepping took minutes on the macro and can leave latches metastable.
-def deck(name, title, variant, stop, signals, measures="", prelude="", power_up=False):
+def deck(name, title, variant, stop, signals, measures="", prelude="", power_up=False, max_step_ns=None):
     saved = " ".join(vector(signal) for signal in signals)
+    analysis = f"tran {max_step_ns}n {stop}n 0 {max_step_ns}n uic" if max_step_ns else f"tran 0.25n {stop}n uic"
     start = "" if power_up else f".include array/start_{variant}.spice\n"
     harness = "harness_power" if power_up else "harness"
     return f"""noodice {title}
@@ -162,7 +168,7 @@ def deck(name, title, variant, stop, signals, measures="", prelude="", power_up=
 .control
 set wr_singlescale
 set wr_vecnames
-{prelude}tran 0.25n {stop}n uic
+{prelude}{analysis}
 {measures}wrdata signals.txt {saved}
 linearize
 set filetype=ascii
@@ -173,15 +179,162 @@ write storage.raw
 
 
 def write_bench(name, title, variant, operations, signals=SIGNALS, out=HERE, stop=None, windows=(), measures="",
-                power_up=False):
+                power_up=False, max_step_ns=None):
     delay = POWER_SETTLE_NS if power_up else 0.0
     cycles, end = schedule(variant, operations, delay)
     stop = stop or end
     plan = {"bench": name, "variant": variant, "stop_ns": stop, "cycles": cycles, "windows_ns": list(windows)}
     (out / "stimulus" / f"{name}.spice").write_text(stimulus_netlist(levels(cycles, delay)))
     (out / "stimulus" / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
-    (out / f"{name}.sp").write_text(deck(name, title, variant, stop, signals, measures, power_up=power_up))
+    (out / f"{name}.sp").write_text(deck(name, title, variant, stop, signals, measures, power_up=power_up,
+                                         max_step_ns=max_step_ns))
     return plan
+
+
+# MODEL BLOCK DECK
+
+MODEL_WORD = (15, 3)
+MODEL_SIGNALS = ["clk", "vpwr", "pre_n", "rdone", "sae", "wl15_3", "bl15", "blb15", "dout0", "dout1", "dout2", "dout3",
+                 "xr15c15.x1"]
+MODEL_DATA = "model_blocks.txt"
+
+# The deck wires the blocks itself and never instantiates noodice, so a wiring fault in
+# the top netlist shows up as a disagreement between the model and the model_read bench.
+# Nets and wire estimates follow netlist/noodice.spice.
+BLOCK_WIRING = """* SEQUENCER
+Xsequencer CLK RST_N CSB WEB SPEED ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 RDONE
++ PCH_REQ WL_REQ SAE_EN WDEN FAST_TAP RA0 RA1 RA2 RA3 sel_reg0 sel_reg1 sel_reg2 sel_reg3
++ din_reg0 din_reg1 din_reg2 din_reg3 VPWR 0 sequencer
+
+* COLUMN SELECT AND DATA BUFFERS
+Xbuffer_sel0 sel_reg0 0 0 VPWR VPWR SEL0 sky130_fd_sc_hd__buf_4
+Csel0 SEL0 0 22f $ estimate, 144 um
+Xbuffer_sel1 sel_reg1 0 0 VPWR VPWR SEL1 sky130_fd_sc_hd__buf_4
+Csel1 SEL1 0 22f
+Xbuffer_sel2 sel_reg2 0 0 VPWR VPWR SEL2 sky130_fd_sc_hd__buf_4
+Csel2 SEL2 0 22f
+Xbuffer_sel3 sel_reg3 0 0 VPWR VPWR SEL3 sky130_fd_sc_hd__buf_4
+Csel3 SEL3 0 22f
+Xbuffer_din0 din_reg0 0 0 VPWR VPWR DW0 sky130_fd_sc_hd__buf_2
+Cdin0 DW0 0 6f $ estimate, 40 um
+Xbuffer_din1 din_reg1 0 0 VPWR VPWR DW1 sky130_fd_sc_hd__buf_2
+Cdin1 DW1 0 6f
+Xbuffer_din2 din_reg2 0 0 VPWR VPWR DW2 sky130_fd_sc_hd__buf_2
+Cdin2 DW2 0 6f
+Xbuffer_din3 din_reg3 0 0 VPWR VPWR DW3 sky130_fd_sc_hd__buf_2
+Cdin3 DW3 0 6f
+
+* ROW DECODER
+Xdecoder RA0 RA1 RA2 RA3 SEL0 SEL1 SEL2 SEL3 FAST_TAP WL_REQ PRE_N DONE_N WDEN
+{wordlines}
++ RWL_FAST RWL_MARGIN WDEN_G VPWR 0 row_decoder
+Cwden WDEN_G 0 12f $ estimate, 80 um
+
+* COLUMN SLICES
+Xslice0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW0 DOUT0 SPLIT0 VPWR 0 col_slice
+Xslice1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW1 DOUT1 SPLIT1 VPWR 0 col_slice
+Xslice2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW2 DOUT2 SPLIT2 VPWR 0 col_slice
+Xslice3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW3 DOUT3 SPLIT3 VPWR 0 col_slice
+
+* REPLICA AND INTERLOCKS
+Xreplica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE
++ VPWR 0 replica
+
+* CONTROL WIRE ESTIMATES
+Cra0 RA0 0 3f $ estimate, 20 um to the predecoders
+Cra1 RA1 0 3f
+Cra2 RA2 0 3f
+Cra3 RA3 0 3f
+Cwl_req WL_REQ 0 3f $ estimate, 20 um
+Cpch_req PCH_REQ 0 3f $ estimate, 20 um
+Cwden_req WDEN 0 3f $ estimate, 20 um
+Cfast_tap FAST_TAP 0 3f $ estimate, 20 um
+Csae_en SAE_EN 0 3f $ estimate, 20 um
+Crdone RDONE 0 6f $ estimate, 40 um back to the sequencer
+Crst_n RST_N 0 6f $ estimate, 40 um from the pin to the replica
+Csplit0 SPLIT0 0 3f $ estimate, 20 um from slice 0
+Csplit1 SPLIT1 0 6f $ estimate, 40 um from slice 1
+Csplit2 SPLIT2 0 9f $ estimate, 60 um from slice 2
+Csplit3 SPLIT3 0 12f $ estimate, 80 um from slice 3
+"""
+
+
+def model_word_cells():
+    row, address = MODEL_WORD
+    return [(row, column) for column in range(address, make_array.COLUMNS, 4)]
+
+
+def grounded(line):
+    return line.replace(" VGND", " 0")
+
+
+def word_and_loads():
+    """The far word as cells; every other cell of the array is a load, as make_array writes it."""
+    cells = model_word_cells()
+    lines = ["* FAR WORD"]
+    lines += [f"Xr{row}c{column} BL{column} BLB{column} {make_array.wordline(row, column)} VPWR 0 dice_cell"
+              for row, column in cells]
+
+    lines += ["", "* BITLINE LOADS OF ABSENT CELLS"]
+    for column in range(make_array.COLUMNS):
+        missing = make_array.ROWS - sum(cell[1] == column for cell in cells)
+        width = 2 * make_array.ACCESS_W * missing
+        load = grounded(make_array.device(f"Xload_bl{column}", f"BL{column}", "0", width))
+        lines.append(f"{load} $ {missing} cells")
+        lines.append(grounded(make_array.device(f"Xload_blb{column}", f"BLB{column}", "0", width)))
+
+    lines += ["", "* WORDLINE LOADS OF ABSENT CELLS"]
+    for name in make_array.wordline_names():
+        missing = make_array.COLUMNS // 4 - sum(make_array.wordline(*cell) == name for cell in cells)
+        if missing:
+            lines.append(f"Xload_{name.lower()} 0 {name} 0 0 sky130_fd_pr__nfet_01v8 "
+                         f"w={round(4 * make_array.ACCESS_W * missing, 4)} l=0.15 ad=0 as=0 pd=0 ps=0 "
+                         f"$ {missing} cells, four access gates each")
+
+    lines += ["", "* ARRAY WIRE ESTIMATES"]
+    for column in range(make_array.COLUMNS):
+        lines += [f"Cbl{column} BL{column} 0 9.6f $ estimate, 64 um bitline", f"Cblb{column} BLB{column} 0 9.6f"]
+    lines += [f"Cwl{name[2:]} {name} 0 12f $ estimate, 80 um wordline" for name in make_array.wordline_names()]
+    return lines
+
+
+def block_start_state():
+    lines = ["* START STATE",
+             ".ic v(xreplica.active_a)=0 v(xreplica.active_b)=0 v(xreplica.active_n_a)={vdd} "
+             "v(xreplica.active_n_b)={vdd} v(xreplica.active)=0"]
+    for bit in range(4):
+        lines.append(f".ic v(xslice{bit}.xlatch.x1)=0 v(xslice{bit}.xlatch.x2)={{vdd}} v(xslice{bit}.xlatch.x3)=0 "
+                     f"v(xslice{bit}.xlatch.x4)={{vdd}} v(DOUT{bit})=0")
+    for row, column in model_word_cells():
+        one, zero = ("{vdd}", "0") if make_array.checkerboard(row, column) else ("0", "{vdd}")
+        node = f"xr{row}c{column}"
+        lines.append(f".ic v({node}.x1)={one} v({node}.x2)={zero} v({node}.x3)={one} v({node}.x4)={zero}")
+    return lines
+
+
+def block_deck(title, operations):
+    cycles, stop = schedule("far", operations)
+    wordlines = make_array.wordline_names()
+    rows = [" ".join(wordlines[index:index + 16]) for index in range(0, len(wordlines), 16)]
+    saved = " ".join(vector(signal) for signal in MODEL_SIGNALS)
+    lines = [f"noodice {title}", HEADER, ".include header.spice", ".include cells.spice",
+             ".option bypass=1 klu", "",
+             "* SUPPLIES", "Vvpwr VPWR 0 {vdd}", "Vdrive VDRIVE 0 {vdd}", "",
+             "* PIN DRIVERS", *pin_drivers(levels(cycles)), "",
+             BLOCK_WIRING.format(wordlines="\n".join("+ " + row for row in rows)),
+             *word_and_loads(), "",
+             "* OUTPUT LOADS",
+             "* A flip-flop's D pin and 10 fF of wire on each DOUT, as in benches/harness.spice."]
+    for bit in range(4):
+        lines.append(f"Xcapture{bit} 0 DOUT{bit} 0 0 VDRIVE VDRIVE capture{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"Cdout{bit} DOUT{bit} 0 10f")
+    # The step is held to 20 ps. With the macro benches' 0.25 ns limit the wordline edge
+    # came 0.1 ns late and the bitline fell through both slope levels in one step.
+    lines += ["", *block_start_state(), "",
+              f".save {saved}", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.02n {stop}n 0 0.02n uic", f"wrdata {MODEL_DATA} {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # SEQUENCES
@@ -265,6 +418,26 @@ def power_up_sequence():
     ]
 
 
+def model_blocks_sequence():
+    """Far word written and read in both modes. The first write and read only settle the
+    blocks; each measured read follows a read of the opposite value, and each measured
+    write changes every bit."""
+    row, column = MODEL_WORD
+    return [
+        op("write", row, column, "fast", [1, 1, 1, 1]),
+        op("read", row, column, "fast"),
+        op("write", row, column, "fast", [0, 0, 0, 0], measure=True),
+        op("read", row, column, "margin", measure=True),
+        op("write", row, column, "fast", [1, 1, 1, 1], measure=True),
+        op("read", row, column, "fast", measure=True),
+    ]
+
+
+def model_read_sequence():
+    """Word (15, 2) holds the opposite of the far word in the start checkerboard."""
+    return [op("read", 15, 2, "fast"), op("read", *MODEL_WORD, "fast", measure=True)]
+
+
 def main():
     write_bench("read", "read access, split and energy at the far cell", "far", read_sequence(),
                 SIGNALS + SENSE_SIGNALS)
@@ -276,6 +449,11 @@ def main():
                 SIGNALS + ["rst_n", "xdut.wl5_3", "xdut.wl6_3", "xdut.wl0_3"])
     write_bench("power_up", "power-up with the clock stopped and RST_N low, then the far column", "far",
                 power_up_sequence(), SIGNALS + ["rst_n"], power_up=True)
+    # The model's block figures are taken with a 20 ps step, and so is the read it is
+    # judged against. The 0.25 ns limit of the other benches reads about 0.1 ns slower.
+    write_bench("model_read", "fast read of the far word, against the model", "far", model_read_sequence(),
+                max_step_ns=0.02)
+    (HERE / "model_blocks.sp").write_text(block_deck("blocks at the far word, for the model", model_blocks_sequence()))
     # Standby: reset, then the clock stays low; the supply current is averaged
     # over 20 ns after 20 ns of idle.
     write_bench("leakage", "standby current, whole array, clock stopped", "full", [],

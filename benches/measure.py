@@ -277,6 +277,9 @@ def figures(bench, plan, signals, storage):
                                      - max(value for kind, value in split if kind == "fast") * 1e3)
         result["bitline_dip_mv"] = max(bitline_dips(signals, cycles, vdd)) * 1e3
         result["energy_fast_pj"] = max(read_energy(signals, cycles, vdd))
+    if bench == "model_read":
+        times = access_times(signals, cycles, vdd)
+        result["access_fast_ns"] = max(value for kind, value in times if kind == "fast") * 1e9
     if bench == "power_up":
         first = cycles[0]["clock_ns"] * 1e-9
         result["pre_n_first_edge_mv"] = value_at(signals["time"], vector(signals, "xdut.pre_n"), first) * 1e3

@@ -152,13 +152,13 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - R3-11
      - minor
      - The flow's input delay had no minimum and the reset arcs of the request flop were not timed.
-     - Not done yet: the flow script is unchanged.
-     - ``flow`` (flow_slack, met without these settings); listed in ``signoff/pending``.
+     - The data inputs have a minimum input delay of 0 ns, the flow times at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate, and OpenSTA's preset and clear arcs and recovery and removal checks are on in every stage. A script after the final report stops the flow if the path from RDONE through the request flop's RESET_B to WL_REQ or a recovery or removal check is missing.
+     - ``flow`` (flow_route, flow_slack). The worst path is RDONE through RESET_B to WDEN.
    * - R3-12
      - minor
      - The planned FAST_TAP fault failed no row, and the logic fault could not be planted as written.
-     - The faults are restated: the cell's wrong-neighbour NMOS and the layout finger's gate. The FAST_TAP and RDONE faults need the model and the logic bench.
-     - ``[[fault]]`` in ``signoff/parts/cell.toml``; the others are listed in ``signoff/pending``.
+     - The faults are restated: the cell's wrong-neighbour NMOS, the layout finger's gate, FAST_TAP inverted in the top netlist, which the model's block runs do not see, and RDONE no longer clearing the request, which the logic bench around the model counts as repeated wordline pulses.
+     - ``[[fault]]`` entries in ``signoff/parts/cell.toml``, ``signoff/col_slice.toml``, ``signoff/parts/model.toml`` (model_agreement and margin_later) and ``signoff/parts/sequencer.toml`` (logic_bench).
    * - R3-13
      - minor
      - The README called read access and offset met, though the specification states both on the extracted slice.

@@ -25,9 +25,10 @@ XP RBL PRE_N VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2
 XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_margin_w} l=2.5 ad=0 as=0 pd=0 ps=0 $ gate capacitor, ratio to the column sets the margin delay
 .ends replica_margin
 
+* The tap capacitors' widths are defaults on the .subckt line, not a .param in its body,
+* so that ngspice can skip a second copy of this block in a netlist that holds the top
 .subckt replica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE
-+ VPWR VGND
-.param cap_fast_w=0.5 cap_margin_w=16.0
++ VPWR VGND cap_fast_w=0.5 cap_margin_w=16.0
 
 * FAST TAP, TWO BITLINES
 Xfast_a rbl_fa RWL_FAST PRE_N VPWR VGND replica_fast

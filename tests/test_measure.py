@@ -209,6 +209,23 @@ class ReadFigures(unittest.TestCase):
         self.assertAlmostEqual(result["split_fast_mv"], 400, delta=5)
 
 
+class ModelReadFigures(unittest.TestCase):
+    def test_measured_read_only(self):
+        # the first read settles DOUT and is slower, but is not measured
+        clock = [(0, 0), (5.0, 0), (5.1, VDD), (11, VDD), (11.1, 0), (17, 0), (17.1, VDD), (23, VDD), (23.1, 0),
+                 (40, 0)]
+        dout = [(0, 0), (7.9, 0), (8.1, VDD), (18.9, VDD), (19.1, 0), (40, 0)]
+        waves = {"clk": clock, "vpwr": [(0, VDD), (40, VDD)]}
+        waves.update(dout_waves(lambda bit: dout))
+        cycles = [cycle("read", 5.0, [1] * 4, measure_it=False, row=14), cycle("read", 17.0, [0] * 4, row=14)]
+        storage = {"time": [0.0, 40 * NS], "xdut.xarray.xr0c0.x1": [VDD, VDD]}
+        result = measure.figures("model_read", {"cycles": cycles}, sample(waves), storage)
+        # 10% is reached 0.18 ns into the 0.2 ns edge, CLK is at 50% 0.05 ns into its own
+        self.assertAlmostEqual(result["access_fast_ns"], 2.0 - 0.1 + 0.18 - 0.05, delta=0.01)
+        self.assertEqual(result["errors"], 0)
+        self.assertNotIn("access_margin_ns", result)
+
+
 class PowerUp(unittest.TestCase):
     def test_precharge_at_first_edge(self):
         # VPWR ramps from 0 V, so the thresholds follow its settled level

@@ -12,7 +12,11 @@ set_timing_derate -late 1.05
 
 # INPUTS
 set data_inputs [get_ports {RST_N CSB WEB SPEED ADDR[*] DIN[*]}]
-set_input_delay [expr {$period * $io_share}] -clock clk $data_inputs
+set_input_delay -max [expr {$period * $io_share}] -clock clk $data_inputs
+
+# The register that drives these pins is not known, so hold is checked as if it
+# switched at the clock edge itself. The buf_2 driving cell still adds its own delay.
+set_input_delay -min 0.0 -clock clk $data_inputs
 
 # RDONE is launched by the replica from this clock edge. It cannot rise before the
 # wordline has opened, and it has fallen well before the next edge.

@@ -90,6 +90,12 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 
 - With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, in a clean-clone CI run of an earlier tree of this work whose commit was not kept). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
 
+## Model
+
+- The block figures and the short transistor read first ran at the 0.25 ns step limit of the other macro decks. CLK to the far wordline came out at 1.306 ns at tt against 1.210 ns at a 20 ps limit, and the far bitline fell through both slope levels within one step, so its delay read exactly 0 (model bench, schematic). Both model decks now run at a 20 ps limit, and a 5 ps limit moves no figure by more than 0.015 ns.
+- ngspice stopped on the model bench's cell netlist with "Mismatch: 2 formal but 0 actual params". The bench lists the top with its blocks, so each block comes twice, and a second replica with a .param line in its body cannot be skipped. The tap widths are now defaults on the replica's .subckt line, with the same values.
+- The logic bench's clock task waited half a period less the high time after the falling edge. With CLK held high for 11 ns of a 12 ns period that wait was negative, and under the planted RDONE fault the bench never reached its end (simulated time passed 600 us). Each cycle now starts at a falling edge and waits the period less the high time before the rising one.
+
 ## Strike
 
 - The first strike decks delivered 56 to 74 fC from the 40 fC sources and 54 to 140 fC from the 100 fC ones. The EXP source sets no breakpoints, so a 0.25 ns step skipped across the 10 ps rise and 100 ps fall. Idle PWL sources now put time points around each strike, and each deck prints the charge that was delivered, which rows bound to within 1%.
