@@ -75,7 +75,7 @@ sweeps: netlists
 # March C- over every word of the model in both modes
 march:
 	mkdir -p build/model
-	iverilog -g2012 -Wall -Wno-timescale -o build/model/march.vvp $(MODEL_SOURCES) tests/logic/march_tb.sv
+	iverilog -g2012 -Wall -Wno-timescale -I model -o build/model/march.vvp $(MODEL_SOURCES) tests/logic/march_tb.sv
 	vvp -n build/model/march.vvp +params=model/params_tt.txt +speed=1 | tee build/model/march_fast.log
 	vvp -n build/model/march.vvp +params=model/params_tt.txt +speed=0 | tee build/model/march_margin.log
 	grep -q '^march_errors = 0$$' build/model/march_fast.log

@@ -19,7 +19,7 @@ Cdout3 DOUT3 0 10f
 
 * START STATE OF THE LATCHES
 * The access latch starts idle (precharge on) and each DOUT latch holds 0.
-.ic v(xdut.xreplica.active_a)=0 v(xdut.xreplica.active_b)=0 v(xdut.xreplica.active_n_a)={vdd} v(xdut.xreplica.active_n_b)={vdd} v(xdut.xreplica.active)=0
+.ic v(xdut.xreplica.active_a)=0 v(xdut.xreplica.active_b)=0 v(xdut.xreplica.active_n_a)={vdd} v(xdut.xreplica.active_n_b)={vdd} v(xdut.xreplica.active)=0 v(xdut.xreplica.active_2)=0
 .ic v(xdut.xslice0.xlatch.x1)=0 v(xdut.xslice0.xlatch.x2)={vdd} v(xdut.xslice0.xlatch.x3)=0 v(xdut.xslice0.xlatch.x4)={vdd} v(DOUT0)=0
 .ic v(xdut.xslice1.xlatch.x1)=0 v(xdut.xslice1.xlatch.x2)={vdd} v(xdut.xslice1.xlatch.x3)=0 v(xdut.xslice1.xlatch.x4)={vdd} v(DOUT1)=0
 .ic v(xdut.xslice2.xlatch.x1)=0 v(xdut.xslice2.xlatch.x2)={vdd} v(xdut.xslice2.xlatch.x3)=0 v(xdut.xslice2.xlatch.x4)={vdd} v(DOUT2)=0

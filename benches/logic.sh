@@ -19,7 +19,7 @@ vvp -n "$work/reset_gates.vvp" > "$work/reset_gates.log"
 # MODEL BENCH
 # Reads, writes, resets and clock shapes around the real-number model, with the
 # block figures of the typical corner
-iverilog -g2012 -Wall -Wno-timescale -o "$work/model_tb.vvp" \
+iverilog -g2012 -Wall -Wno-timescale -I model -o "$work/model_tb.vvp" \
   rtl/sequencer.sv model/noodice_model.sv tests/logic/noodice_model_tb.sv
 vvp -n "$work/model_tb.vvp" +params=model/params_tt.txt > "$work/model_tb.log"
 failures=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' "$work/model_tb.log")

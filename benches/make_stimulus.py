@@ -301,7 +301,7 @@ def word_and_loads():
 def block_start_state():
     lines = ["* START STATE",
              ".ic v(xreplica.active_a)=0 v(xreplica.active_b)=0 v(xreplica.active_n_a)={vdd} "
-             "v(xreplica.active_n_b)={vdd} v(xreplica.active)=0"]
+             "v(xreplica.active_n_b)={vdd} v(xreplica.active)=0 v(xreplica.active_2)=0"]
     for bit in range(4):
         lines.append(f".ic v(xslice{bit}.xlatch.x1)=0 v(xslice{bit}.xlatch.x2)={{vdd}} v(xslice{bit}.xlatch.x3)=0 "
                      f"v(xslice{bit}.xlatch.x4)={{vdd}} v(DOUT{bit})=0")

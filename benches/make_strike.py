@@ -421,7 +421,9 @@ LATCH_NODES = [("active_a", "xdut.xreplica.active_a", 0),
                ("active_n_a", "xdut.xreplica.active_n_a", 1),
                ("active_n_b", "xdut.xreplica.active_n_b", 1),
                ("active", "xdut.xreplica.active", 0)]
-CHAIN_NODES = [("done_fast", "xdut.xreplica.done_fast", 0),
+# The latch's second output runs in the chain's deck, which is the shorter of the two
+CHAIN_NODES = [("active_2", "xdut.xreplica.active_2", 0),
+               ("done_fast", "xdut.xreplica.done_fast", 0),
                ("done_margin", "xdut.xreplica.done_margin", 0),
                ("done_n", "xdut.done_n", 1),
                ("done", "xdut.xreplica.done", 0),
@@ -439,6 +441,7 @@ CONTROL_READ_STRIKES = {"active_a": LATCH_READ_STRIKES,
                         "active_n_a": LATCH_READ_STRIKES,
                         "active_n_b": LATCH_READ_STRIKES,
                         "active": LATCH_READ_STRIKES,
+                        "active_2": LATCH_READ_STRIKES,
                         "done_fast": [("fast", "rdone", 0.1)],
                         "done_margin": [("margin", "rdone", 0.1)],
                         "done_n": [("fast", "rdone", 0.1)],
@@ -510,7 +513,8 @@ def main():
                        signals + ["xdut.rdone"])
     # Two decks, so that CI runs them side by side
     for name, title, nodes in (("strike_latch", "40 fC strikes on the access latch", LATCH_NODES),
-                               ("strike_chain", "40 fC strikes on the RDONE chain", CHAIN_NODES)):
+                               ("strike_chain", "40 fC strikes on the access latch's second output and the RDONE chain",
+                                CHAIN_NODES)):
         nets = [net for _, net, _ in nodes if net not in signals]
         if "xdut.rdone" not in signals + nets:
             nets.append("xdut.rdone")

@@ -122,8 +122,8 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - R3-5
      - serious
      - Storage outside the cells was plain CMOS: 40 fC on a DOUT latch node inverted a read value.
-     - DICE DOUT latch with set and reset stacks that conduct only while SAE is high, one driver for each forced node and DOUT through a guard gate. The access latch became a DICE latch too, set through a stack of its own on each complement node and read through a guard gate, after 40 fC on a node of the plain latch turned the precharge on under an open wordline.
-     - ``latch_strike`` (every latch, stack and driver node, SET_N and RESET_N, in hold and in a read, every corner); ``strike_latch`` and ``strike_chain`` (project rows, the four latch nodes, its output and the six nodes of the RDONE chain, at sf_cold). The latch's output row stays in ``signoff/pending``.
+     - DICE DOUT latch with set and reset stacks that conduct only while SAE is high, one driver for each forced node and DOUT through a guard gate. The access latch became a DICE latch too, set through a stack of its own on each complement node and read through two guard gates, after 40 fC on a node of the plain latch turned the precharge on under an open wordline. The first precharge stage and the sense-enable NAND switch only when both guard-gate outputs agree.
+     - ``latch_strike`` (every latch, stack and driver node, SET_N and RESET_N, in hold and in a read, every corner); ``strike_latch`` and ``strike_chain`` (project rows, the four latch nodes, both guard-gate outputs and the six nodes of the RDONE chain, at sf_cold). The driver stages after the join are single nodes and no row strikes them (Design failures, Strike).
    * - R3-6
      - minor
      - Sense-amplifier kickback pulled the isolated data line and the high bitline down.

@@ -61,7 +61,14 @@ Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 lp=0.18 $ sequencer reset and
 * SENSE ENABLE
 * Only while an access is active, so a reset or a late bitline cannot fire it. The
 * read and active terms are ready long before the detectors.
-Xsense_en_n SAE_EN active sense_en_n VPWR VGND nand2
+* A NAND of SAE_EN with both copies of active, whose pull-up needs both copies low, so
+* one struck copy leaves sense_en_n where it was.
+XNSE1 sense_en_n SAE_EN sense_en_1 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNSE2 sense_en_1 active sense_en_2 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNSE3 sense_en_2 active_2 VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPSE1 sense_en_n SAE_EN VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPSE2 sense_en_p active VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPSE3 sense_en_n active_2 sense_en_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsense_en sense_en_n sense_en VPWR VGND inv
 Xsae_n done_fast done_margin sense_en sae_n VPWR VGND oai21 wn=2.52 wp=1.68 $ straight from the detectors, two gates ahead of DONE_N
 Xsae sae_n SAE VPWR VGND inv wn=4.2 wp=8.4 lp=0.18 $ four sense amplifiers and DOUT latches, mux gating and 80 um, about 150 fF
@@ -119,14 +126,25 @@ XNL3 active_b active_n_b VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XPL4 active_n_b active_b VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNL4 active_n_b active_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Guard gate: active follows the complement pair only while both nodes agree
+* Guard gates: active and active_2 follow the complement pair only while both nodes
+* agree. Each output is a single node, so there are two of them, and the gates after
+* them change only when both copies do.
 XPG2 guard_p active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the precharge driver and the sense enable
 XPG4 active active_n_b guard_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNG4 active active_n_b guard_n VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNG2 guard_n active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPH2 guard_p2 active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPH4 active_2 active_n_b guard_p2 VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNH4 active_2 active_n_b guard_n2 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNH2 guard_n2 active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PRECHARGE DRIVER
-Xpre_1 active pre_1 VPWR VGND inv wn=0.84 wp=1.68
+* The first stage switches only when active and active_2 agree, and holds pre_1 while
+* a strike has pulled one of them away.
+XPP1 pre_1p active VPWR VPWR sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ two in series, as strong as the 1.68 um inverter
+XPP2 pre_1 active_2 pre_1p VPWR sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XNP2 pre_1 active_2 pre_1n VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNP1 pre_1n active VGND VGND sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xpre_2 pre_1 pre_2 VPWR VGND inv wn=1.68 wp=3.36 lp=0.18
 Xpre_3 pre_2 pre_3 VPWR VGND inv wn=1.68 wp=3.36
 Xpre pre_3 PRE_N VPWR VGND inv wn=2.52 wp=5.04 lp=0.18 $ 64 precharge gates and 80 um
