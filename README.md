@@ -41,6 +41,26 @@ A wordline is divided by column address. WLr_c opens the cells of row r at colum
 
 The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the bitline is still about 1 V off the rail and the margin tap can widen the split. A write always ends on the margin tap. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split or a sense timeout has passed. RST_N ends any access at once.
 
+## Model
+
+model/noodice_model.sv is a real-number model of the macro around the real sequencer RTL, for runs that are too long for ngspice. Its access latch sets while PCH_REQ is high and the replica is idle, and each access then follows the block figures:
+
+| Figure | Meaning |
+|---|---|
+| clk_to_pre_ns, clk_to_wl_ns | CLK to PRE_N rising and to the far wordline rising |
+| wl_to_sae_*_ns, wl_to_rdone_*_ns | far wordline to SAE and to RDONE, for each tap (fast, margin, write) |
+| wl_open_*_ns, wl_to_pre_*_ns | wordline pulse, and wordline rising to PRE_N falling |
+| bitline_slope_v_per_ns, bitline_delay_ns | the far bitline's fall; the split at SAE is slope x (SAE - wordline - delay), up to VPWR |
+| sae_to_dout_*_ns | SAE to the slowest DOUT bit valid |
+| write_flip_ns | wordline to the far cell's node flipping in a write; a shorter wordline pulse leaves the word unwritten |
+| pre_to_rdone_fall_ns | PRE_N falling to RDONE falling, after which the latch may set again |
+
+A read whose split is below 60 mV returns X. RST_N ends an access at once, and a write whose wordline was open leaves its word X.
+
+The model bench (benches/model.sh) runs at each corner. It measures these figures on the blocks in benches/model_blocks.sp, which wires the sequencer, decoder, replica, four slices and the far word's four cells itself, runs the model in Icarus, runs a short transistor read of the far word through the top netlist (benches/model_read.sp) and prints the error of the model's fast access. Both decks run at a 20 ps step. model/params_tt.txt holds the typical corner's figures for the logic bench and the sweeps and is remade by `make model-params`.
+
+The logic bench (tests/logic/noodice_model_tb.sv, in the `logic` bench) reads and writes every word in both modes, with words whose bits differ, back-to-back accesses, idle cycles, CLK held high through an access, and RST_N in the middle of a write and of a read. For each access it checks one pulse of the addressed wordline, opened only with the precharge off, and one precharge off and on before the next edge. `make march` runs March C- over every word in both modes, and `make sweeps` runs the model bench against supply and temperature (doc/model_sweeps.md).
+
 ## Pins
 
 | Pin | Dir | Function |
@@ -105,7 +125,6 @@ Every count row (failed writes, cell upsets, also over 20 samples, slice read an
 
 - The column slice is drawn (layout/col_slice.tcl, picture in doc/col_slice_layout.png) and passes DRC and LVS in its own configuration, signoff/col_slice.toml, but its extracted decision time misses that configuration's row, so the macro benches still simulate the schematic slice with its wire estimates. No macro figure comes from an extracted layout yet.
 - Measured with the kit's models, the corner named sf is fast NMOS and slow PMOS, and fs the reverse, so fs_hot and not sf_cold is the weakest write. Every row runs at all five corners either way.
-- The model, the logic bench around it, the FAST_TAP and logic faults, the flow's hold and reset-arc settings and the datasheet are not built yet. `signoff/pending` lists each of them.
 
 ## Use
 
@@ -114,9 +133,15 @@ Two commands, from the top of a clone:
     make          # builds the netlists and runs the read bench at typical; prints its figures
     make check    # what CI runs: build, unit and logic tests, signoff run, the pending list
 
+and, on the model, outside CI:
+
+    make model-params   # the model's block figures at tt, into model/params_tt.txt
+    make march          # March C- over every word, both modes
+    make sweeps         # access against supply and temperature, into doc/data
+
 `make` exits non-zero while any row of the read bench is missed, read_energy included, although that row is listed in `signoff/pending`; `make check` is what judges the open rows.
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and OpenROAD with its flow scripts in $FLOW_HOME, and the SKY130 kit in $PDK_ROOT. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. The macro is not signed off today.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog and OpenROAD with its flow scripts in $FLOW_HOME, and the SKY130 kit in $PDK_ROOT. The datasheet's plots need matplotlib (`scripts/datasheet_plots.py`), which CI does not run. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. The macro is not signed off today.
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
@@ -129,9 +154,11 @@ The CI run of commit f22d510 took 64 minutes of wall time on 8 cores for `make c
 | xschem | the cell's schematic and symbol |
 | layout | the Magic script that draws the column slice |
 | netlist | one SPICE file for each analog block, and the top |
-| rtl, synth | the sequencer and its synthesis to kit cells |
+| rtl, synth | the sequencer, its synthesis to kit cells and the stock flow's settings |
+| model | the real-number model, its read bench and the typical corner's block figures |
 | array | the array generator and its committed output |
 | benches | ngspice decks, the stimulus generator and its output, measurement scripts |
 | signoff | the configuration, the copy of the locked limits, the pending list |
 | tests | unit tests, logic benches, test cases |
-| doc | the design review table, the design failures and the picture of the drawn slice |
+| doc | the datasheet and its plots, the design review table, the design failures, the model sweeps, and pictures of the drawn slice and the routed sequencer |
+| scripts | the plot, picture and sweep scripts |

@@ -1,0 +1,190 @@
+# noodice datasheet
+
+noodice is a 64-word by 4-bit static memory macro on SKY130 for a spacecraft controller. Every bit is a 12-transistor DICE cell (dual interlocked storage cell), so a charge strike on any one of its four storage nodes is undone by the other three. A SPEED pin selects a fast mode for nominal parts, or a margin mode with a later sense enable and a wider bitline split for parts whose thresholds have drifted under total dose. The macro uses nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells only. The timing is self-timed, so precharge, wordline and sense enable are ordered by sensing the far end of a net and not by delays.
+
+The macro is not signed off. In the CI run of commit f22d510 (`.ci/run` on a clean clone, which runs `make check`) both configurations, signoff/noodice.toml and signoff/col_slice.toml, ended with the verdict SIGNOFF OPEN. The rows that keep them open are listed under Open rows at the end.
+
+Unless a table says otherwise, every figure here comes from that CI run and was simulated on the schematic, with estimated wire loads of 0.15 fF per um of metal. The only figures from an extracted layout are those of the drawn column slice in its own configuration. The timing diagram and the sweeps come from the real-number model, and each says so.
+
+## Organisation
+
+The array has 16 rows of 16 columns. Bit b of a word is stored in column slice b at physical column 4b + ADDR[1:0], so the four bits of a word are four columns apart. The row decoder sits on the left of the array and the column periphery below it, so the far cell is row 15, column 15. Wordlines are divided by column address, so a read opens only the four cells of its word and a write has no half-selected cell.
+
+| Block | Contents |
+|---|---|
+| dice_cell | 12 transistors, X1 and X3 on BL, X2 and X4 on BLB. Restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
+| row_decoder | Two 2:4 predecoders, a static row select, four local wordline drivers a row (one for each column address), a matched READY path and one replica wordline driver for each tap |
+| replica | Fast and margin taps of two replica bitlines each with a NOR detector, the SAE driver, a sense timeout and the DICE access latch that holds PRE_N |
+| col_slice (x 4) | Precharge for four columns, 4:1 transmission-gate mux, write driver, StrongARM sense amplifier with its input pair in common centroid, DICE DOUT latch |
+| sequencer | Input registers, the request flop and the column decode, synthesised to sky130_fd_sc_hd |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | A rising edge starts an access |
+| CSB | in | Chip select, active low, sampled at CLK rising |
+| WEB | in | Write when low, read when high, sampled at CLK rising |
+| ADDR[5:0] | in | ADDR[5:2] selects the row, ADDR[1:0] the column within each slice |
+| DIN[3:0] | in | Write data, sampled at CLK rising |
+| SPEED | in | 1 selects fast mode, 0 margin mode, sampled at CLK rising |
+| RST_N | in | Reset, active low. Ends any access at once (precharge on, wordlines low) and clears the read and fast flags. The address, column and data registers clear at the next CLK edge |
+| DOUT[3:0] | out | Read data, held until the next read completes |
+| VPWR, VGND | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply (VPWR) | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Clock period, fast mode | at least 12 ns |
+| Clock period, margin mode | at least 20 ns |
+
+Figures are given at five corners. With the kit's models the corner named sf has the fast NMOS and the slow PMOS, and fs the reverse, so fs_hot and not sf_cold is the weakest write.
+
+| Corner | Process | VPWR | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 125 C | low |
+| sf_cold | sf | 1.62 V | -40 C | typical |
+| fs_hot | fs | 1.62 V | 125 C | typical |
+
+## Access cycle
+
+A read runs as follows.
+
+1. CLK rises. The sequencer registers ADDR, DIN, WEB, CSB and SPEED and sets the request flop. The request sets the access latch, and PRE_N rises (precharge off).
+2. The decoder's column enable rises once PRE_N is high and READY, a copy of the slowest register and predecode path, has switched. The local drivers open the wordline of the addressed word, and the selected tap's replica wordline rises two gates ahead of it.
+3. The cells pull one bitline of each pair low. When both replica bitlines of the tap have fallen, its detector fires SAE and drops DONE_N, which closes the column enable and so the wordline. RDONE follows DONE_N and clears the request. SAE turns the mux off and fires the four StrongARM latches, and the DOUT latches take their decisions.
+4. PRE_N falls (precharge on) once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split. A read whose sense amplifiers never split is ended by the sense timeout.
+
+The fast tap's replica bitlines fall early in the read. The margin tap's carry more than a column's load, so a margin read senses at least 0.5 ns later with a split at least 100 mV wider. A write follows the same order with WDEN gated by the decoder's enable, and it always ends on the margin tap, whatever SPEED says. DOUT holds the last word read through any write.
+
+RST_N resets the access latch and the request, read and fast flags at once, so precharge returns with the wordlines low from any state, including power-up with CLK stopped.
+
+![Fast and margin read at tt](datasheet_timing.png)
+
+The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures that the model bench measures on the schematic blocks at tt (model/params_tt.txt). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
+
+## Specification rows
+
+The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit f22d510. A blank cell is a corner at which the row does not run. Note that the specification states read access and offset on the transistors with the extracted slice, while the macro benches still simulate the schematic slice, so those two rows are shown on the schematic only.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.13 | 3.29 | 1.61 | 3.00 | 2.63 | schematic, read bench | met on the schematic |
+| Sense-amplifier offset sigma, untrimmed, 40 samples | at most 10 mV | 5.94 | | | | | schematic, offset bench | met on the schematic |
+| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1771 | 1589 | 1922 | 1612 | 1585 | schematic, read bench | met |
+| Checkerboard and inverse, far row and column, fast mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_fast | met |
+| Checkerboard and inverse, far row and column, margin mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_margin | met |
+| Checkerboard and inverse, whole array, fast mode | 0 bits | 0 | | | | | schematic, array_p0 to array_p3 | met |
+| 40 fC strike on each node, both values | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, strike bench | met |
+| Standby current, clock stopped | at most 40 uA | | | 15.9 | | | schematic, leakage bench | met |
+| Fast-mode read energy per access | at most 5 pJ | 5.48 | | | | | schematic, read bench | missed |
+| Model's fast-mode access against the transistors | at most 15% | | | | | | model | not measured |
+| Self-checking sequencer bench around the model | 0 checks | | | | | | model | not measured |
+| Sequencer outputs unknown after reset | 0 bits | 0 | | | | | RTL in Icarus | met |
+| Sequencer through the stock OpenROAD flow, router violations | 0 | 0 | | | | | routed sequencer | met |
+| Routed sequencer, worst setup or hold slack, 5% derate | at least 0 ns | 0.181 | | | | | routed sequencer, slow and fast Liberty | met |
+| Margin-mode read access (stretch) | at most 12 ns | 3.19 | 4.82 | 2.48 | 4.14 | 4.12 | schematic, read bench | met |
+| 100 fC strike on each node, both values (stretch) | 0 bits | 18 | 20 | 34 | 18 | 8 | schematic, strike bench | missed |
+
+Read access is taken from CLK at 50% to the slowest DOUT bit past 90% of VPWR (a 1) or 10% (a 0), the worse of reading 0 and 1 at the far cell. Each measured read follows a read of the opposite value, so DOUT always has an edge. The flow rows time the sequencer at the kit's slow and fast Liberty corners in one run, so they carry a tt label only.
+
+![Read access by corner](datasheet_access.png)
+
+## Sensing and internal timing
+
+These are rows of our own from the same run. They hold the replica timing to its purpose (a fast split well clear of the sense amplifier's offset, and a margin mode that is measurably later and wider) and the order of the precharge after the wordline.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 1115 | 1090 | 1093 | 1247 | 827 | schematic, read bench |
+| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.995 | 1.27 | 0.755 | 1.09 | 1.29 | schematic, read bench |
+| Narrowest margin split less the widest fast split (mV) | at least 100 | 591 | 379 | 746 | 303 | 690 | schematic, read bench |
+| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.403 | 0.708 | 0.287 | 0.545 | 0.612 | schematic, read bench |
+| PRE_N falling to the bitline pair restored after a write (ns) | at most 2.5 | 0.892 | 1.41 | 0.641 | 1.33 | 0.897 | schematic, slice_rw |
+| Wordline to the 16th cell written (ns) | at most 1 | 0.0982 | 0.143 | 0.0827 | 0.113 | 0.159 | schematic, slice_rw |
+| Sense decision, SAE to SET_N or RESET_N, 60 mV split (ns) | at most 0.3 | 0.197 | 0.287 | 0.157 | 0.235 | 0.277 | schematic, slice_sense |
+| The same on the drawn slice (ns) | at most 0.3 | 0.288 | 0.432 | 0.232 | 0.355 | 0.409 | extracted layout, col_slice_sense |
+
+The fast-mode split at SAE is 0.83 to 1.25 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.30 to 0.75 V.
+
+![Bitline split at SAE by corner](datasheet_split.png)
+
+The drawn slice misses its decision time at ss_cold, sf_cold and fs_hot. With every wiring capacitor removed its devices still take 0.290 ns at ss_cold, and SAE rises twice as slowly through its 18 fF of wiring, so the sense amplifier and its SAE driver must be resized for the drawn load (Design failures, section Layout).
+
+![Sense decision, schematic and drawn slice](datasheet_decision.png)
+
+## Standby current and read energy
+
+| Figure | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Standby current of the whole macro | at most 40 uA | 15.9 uA | ff_hot (1.98 V, 125 C) | schematic, leakage bench, all 256 cells |
+| Read energy per fast read | at most 5 pJ | 5.48 pJ (missed) | tt (1.8 V, 27 C) | schematic, read bench, far variant |
+
+Standby is the average VPWR current from 20 to 40 ns of a transient with the clock stopped and every cell holding the checkerboard. Read energy is the charge drawn from VPWR over one 12 ns fast read cycle, precharge included, times VPWR, the largest of the measured fast reads. Each row runs only at the corner at which the specification states it, so there are no standby or energy figures at the other corners. The kit's standard-cell netlists carry no junction areas, so the sequencer and the pin buffers are simulated without drain junctions and their junction leakage is not in the standby figure.
+
+The read energy misses by about 10%. Wordlines are divided by column address and the replica closes them, but the selected bitline and data line still swing almost fully, the SAE net carries about 150 fF, and the DICE access latch adds about 0.1 pJ. Eight attempts and the budget by block are in Design failures, section Macro.
+
+## Strike tolerance
+
+The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.996 to 40.034 fC for the 40 fC strikes on the array in this run).
+
+The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on its 1-node. It flips at every corner, which shows that the benches can see an upset. The DICE cell under the same pulse does not.
+
+| Struck circuit | Strikes | Charge | Result | Corners | Source |
+|---|---|---|---|---|---|
+| Plain 6T latch of the cell's sizes | its 1-node | 40 fC | flips (1 of 1) | all five | schematic, the bench's own latch netlist |
+| DICE cell alone, in hold | X1 to X4, holding 0 and 1 (8) | 40 fC | 0 cells changed, every node back within 10% of its rail 0.225 to 0.329 ns after the strike | all five, and 20 mismatch samples at tt | schematic, cell_strike |
+| DICE cell alone, wordline open | X1 to X4, both values, 0.1 and 0.5 ns after the wordline (16) | 40 fC | 0 cells changed | all five, and 20 mismatch samples at tt | schematic, cell_strike_access |
+| Far-row cells in the macro | every node, both values, in hold and at about 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write | 40 fC | 0 bits | all five | schematic, strike bench |
+| The same (stretch) | as above | 100 fC | 8 to 34 bits | all five | schematic, strike bench |
+| DOUT latch | storage, stack and driver nodes, SET_N and RESET_N, in hold and during a read | 40 fC | 0 strikes that moved DOUT past half VPWR or changed the stored value | all five | schematic, latch_strike |
+| Replica bitlines | one bitline of the tap in use, as PRE_N rises or WL15 rises | 40 fC | 0 bits | all five | schematic, strike_replica |
+| Access latch storage nodes | active_a, active_b, active_n_a, active_n_b | 40 fC | 0 checks | sf_cold | schematic, strike_latch |
+| Access latch output | active, the guard-gate output | 40 fC | 10 checks (missed) | sf_cold | schematic, strike_latch |
+| RDONE chain | done_fast, done_margin, DONE_N, done, rdone_1, RDONE | 40 fC | 0 checks | sf_cold | schematic, strike_chain |
+
+A check in the access-latch and RDONE-chain rows is a read bit wrong or a clock edge with the precharge still off. A strike on the guard-gate output of the access latch, while it holds the access open, turns the precharge on under the open wordline and cuts SAE short. That node, like every node of the precharge and sense-enable drivers after it, is a single node. The fix is two copies of those paths joined by guard gates at PRE_N and SAE (Design failures, section Strike).
+
+No row strikes the sequencer's registers, which are plain kit flip-flops, the row decoder, or the precharge and SAE drivers.
+
+## Area
+
+Only the column slice is drawn. Its bounding box in build/layout/col_slice.gds, made by `make layout` from layout/col_slice.tcl, is 19.955 x 95.56 um, or 1906.9 um2, the same area that the col_slice configuration recorded in the CI run. In that run the slice passed DRC, with antenna rules not run, and matched its schematic in LVS (132 devices and 20 ports).
+
+The macro's area is an estimate, because the cell, the array, the decoder, the replica and the top are not drawn.
+
+| Block | How the area is made | Area (um2) |
+|---|---|---|
+| Array | 256 cells at an estimated 5 x 4 um, the slice's column pitch and the 64 um bitline of the array's wire estimates | 5120 |
+| Column slices | 4 x the drawn slice | 7628 |
+| Row decoder and replica | 736 devices (610 and 126, counted in their netlists) at the drawn slice's 14.4 um2 a device, routing included | 10630 |
+| Sequencer | the routed die of 80 x 80 um set in synth/flow/config.mk | 6400 |
+| Total | sum of the blocks | about 29800 (0.030 mm2) |
+
+The total leaves out the pin buffers, the wiring between blocks and the power grid, and assumes no floorplan losses.
+
+## Model sweeps
+
+Access against supply (1.62 to 1.98 V) and temperature (-40 to 125 C) in both modes, and a March C- test over every word, run on the real-number model and are recorded in doc/model_sweeps.md with their run. The plot below is drawn by `scripts/datasheet_plots.py --sweeps` from doc/data/sweep_supply.csv and doc/data/sweep_temperature.csv, with the transistor figures where they were run.
+
+![Read access against supply and temperature](datasheet_sweeps.png)
+
+## Open rows
+
+The sign-off verdict stays SIGNOFF OPEN while any of these stands. Each is listed in signoff/pending with its reason.
+
+- Read energy is 5.48 pJ at tt against 5 pJ (see Standby current and read energy).
+- A 40 fC strike on the access latch's guard-gate output gives 10 checks at sf_cold (see Strike tolerance).
+- The drawn slice's extracted decision time is 0.288 ns at tt, 0.232 ns at ff_hot, 0.355 ns at sf_cold, 0.409 ns at fs_hot and 0.432 ns at ss_cold, against 0.3 ns.
+- The macro benches still simulate the schematic slice. The extracted slice misses its decision time at three corners, its DOUT latch takes 1.35 ns from SAE at ss_cold (0.79 ns on the schematic), longer than the sense timeout, and it reads wrong in its own bench at ss_cold, sf_cold and fs_hot. Read access and offset are therefore not yet shown with the extracted slice, as the specification asks.
+- The model's agreement with the transistors and the self-checking sequencer bench around the model were not measured in the run of commit f22d510, because the model was not yet built.
+- Two planted faults that need the model and the logic bench are not built. One inverts FAST_TAP where the top feeds the decoder's tap select, and the other stops RDONE from clearing the request.
+- The sequencer's flow is timed at ss_100C_1v60 and not at the slower ss_n40C_1v60, the data inputs have no minimum input delay for hold, and the request flop's preset and clear arcs are not timed. The 0.181 ns slack above is without these settings.
+- At the crossing of ss, 1.62 V and 125 C, run once outside CI on the schematic (README, section Crossings), the sense decision takes 0.310 ns against 0.3 ns. No locked corner has a slow NMOS at 125 C. The mend goes with the resizing of the sense amplifier for the drawn slice.
+
+The stretch row for 100 fC strikes is missed (8 to 34 bits) and gates nothing. Later work is the hardening of the sequencer's registers, a drawn cell and a whole-macro extraction, and the quadrupled cell that also survives a stuck-open device.
