@@ -177,7 +177,7 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - D-3
      - serious
      - Closing the wordline sooner alone cannot meet the read energy.
-     - Wordlines divided by column address and one replica wordline a tap, with the energy budget by block recorded. The read still costs 5.48 pJ at tt (CI run of commit f22d510), and the row stays open.
+     - Wordlines divided by column address and one replica wordline a tap, with the energy budget by block recorded. The read still costs 5.57 pJ at tt (CI run of commit e810889), and the row stays open.
      - ``read`` (read_energy); energy budget by block in Design failures, Macro.
    * - D-4
      - serious

@@ -63,11 +63,11 @@ Xrdone rdone_1 RDONE VPWR VGND inv wn=1.68 wp=3.36 lp=0.18 $ sequencer reset and
 * read and active terms are ready long before the detectors.
 * A NAND of SAE_EN with both copies of active, whose pull-up needs both copies low, so
 * one struck copy leaves sense_en_n where it was.
-XNSE1 sense_en_n SAE_EN sense_en_1 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNSE1 sense_en_n SAE_EN sense_en_1 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, as strong as the NAND2 it replaces
 XNSE2 sense_en_1 active sense_en_2 VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNSE3 sense_en_2 active_2 VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XPSE1 sense_en_n SAE_EN VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPSE2 sense_en_p active VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPSE2 sense_en_p active VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, as strong as the NAND2 it replaces
 XPSE3 sense_en_n active_2 sense_en_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsense_en sense_en_n sense_en VPWR VGND inv
 Xsae_n done_fast done_margin sense_en sae_n VPWR VGND oai21 wn=2.52 wp=1.68 $ straight from the detectors, two gates ahead of DONE_N
@@ -133,7 +133,7 @@ XPG2 guard_p active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 XPG4 active active_n_b guard_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNG4 active active_n_b guard_n VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNG2 guard_n active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPH2 guard_p2 active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPH2 guard_p2 active_n_a VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the same as the first guard gate
 XPH4 active_2 active_n_b guard_p2 VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNH4 active_2 active_n_b guard_n2 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNH2 guard_n2 active_n_a VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -221,7 +221,7 @@ def corner_bars(plt, series, limits, ylabel, title, path):
         positions = [corner + offset for corner in range(len(CORNERS))]
         axes.bar(positions, values, width, label=label, color=f"C{index}")
         for position, value in zip(positions, values):
-            axes.text(position, value, f"{value:.3g}", ha="center", va="bottom", fontsize=6)
+            axes.text(position, value, f"{value:.3g}" if value < 1000 else f"{value:.0f}", ha="center", va="bottom", fontsize=6)
     for label, value, colour in limits:
         axes.axhline(value, color=colour, linestyle="--", linewidth=1, label=label)
         top = max(top, value)
@@ -370,8 +370,8 @@ def main(argv=None):
     try:
         # Read every input first, so a bad file fails before any PNG is rewritten
         params = read_params(args.params) if "timing" in chosen else None
-        figures = read_figures(args.data / "signoff_f22d510_noodice.csv")
-        slice_figures = read_figures(args.data / "signoff_f22d510_col_slice.csv")
+        figures = read_figures(args.data / "signoff_e810889_noodice.csv")
+        slice_figures = read_figures(args.data / "signoff_e810889_col_slice.csv")
         if "sweeps" in chosen:
             supply = read_sweep(args.data / "sweep_supply.csv", "vdd_v")
             temperature = read_sweep(args.data / "sweep_temperature.csv", "temp_c")

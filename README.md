@@ -79,34 +79,36 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
-All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and no macro figure comes from an extracted layout. They come from the CI run of commit f22d510 (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). Both configurations ended SIGNOFF OPEN, with every failure listed in `signoff/pending`. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
+All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and no macro figure comes from an extracted layout. The model row compares the model with the schematic. They come from the CI run of commit e810889 (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). Both configurations ended SIGNOFF OPEN, with every failure listed in `signoff/pending`, and every planted fault failed its row. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.29 ns | ss_cold | met |
+| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.40 ns | ss_cold | met |
 | Sense-amplifier offset sigma, 40 samples (offset) | at most 10 mV | 5.94 mV | tt | met |
-| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1585 mV | fs_hot | met |
+| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1583 mV | fs_hot | met |
 | Checkerboard, far row and column, fast mode (checker_fast) | 0 bits | 0 | all five | met |
 | Checkerboard, far row and column, margin mode (checker_margin) | 0 bits | 0 | all five | met |
 | Whole array, column addresses 0 to 3 (array_p0 to array_p3) | 0 bits | 0 | tt | met |
 | 40 fC strike on each node, both values, in hold and with the wordline open (strike) | 0 bits | 0 | all five | met |
-| Standby leakage (leakage) | at most 40 uA | 15.9 uA | ff_hot | met |
-| Fast-mode read energy (read) | at most 5 pJ | 5.48 pJ | tt | missed, pending |
-| Model agreement | at most 15% | not built | | pending |
-| Logic bench around the model | 0 checks | not built | | pending |
+| Standby leakage (leakage) | at most 40 uA | 16.1 uA | ff_hot | met |
+| Fast-mode read energy (read) | at most 5 pJ | 5.57 pJ | tt | missed, pending |
+| Model's fast-mode access against the transistors (model) | at most 15% | 3.33% | fs_hot | met |
+| Logic bench around the model (logic) | 0 checks | 0 | | met |
 | Sequencer reset test, Icarus (logic) | 0 bits | 0 | | met |
 | Stock flow, router violations (flow) | 0 | 0 | | met |
-| Stock flow, worst slack at slow and fast, 5% derate (flow) | at least 0 ns | 0.181 ns | | met |
-| Margin-mode read access, stretch (read) | at most 12 ns | 4.82 ns | ss_cold | met |
-| 100 fC strike, stretch (strike) | 0 bits | 32 | ff_hot | missed |
+| Stock flow, worst setup or hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow) | at least 0 ns | 0.089 ns | | met |
+| Margin-mode read access, stretch (read) | at most 12 ns | 4.89 ns | ss_cold | met |
+| 100 fC strike, stretch (strike) | 0 bits | 20 | ss_cold | missed |
 
-Fast-mode access at the five corners (read bench, same run): tt 2.13 ns, ss_cold 3.29 ns, ff_hot 1.61 ns, sf_cold 3.00 ns, fs_hot 2.63 ns. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling. The fast-mode split at SAE is 0.83 to 1.25 V, and the margin-mode split is 0.30 to 0.75 V wider (sf_cold to ff_hot), with the margin read 0.75 to 1.29 ns later.
+Fast-mode access at the five corners (read bench, same run): tt 2.16 ns, ss_cold 3.40 ns, ff_hot 1.71 ns, sf_cold 3.09 ns, fs_hot 2.74 ns. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling. The fast-mode split at SAE is 0.85 to 1.25 V, and the margin-mode split is 0.25 to 0.71 V wider (sf_cold to ff_hot), with the margin read 0.82 to 1.25 ns later. The model's fast access lies within 1.6 to 3.3% of the transistor read at every corner.
 
-Our own rows are met in the same run, except strike_latch_active. They cover the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up and the sense timeout. They also cover strikes on the replica bitlines, the access latch and the RDONE chain, and 8 mismatch samples of the read bench. A 40 fC strike on the access latch's guard-gate output turns the precharge on under an open wordline (10 checks at sf_cold), while its four DICE storage nodes and the RDONE chain take their strikes with no harm. The drawn slice's own configuration passes DRC and LVS and misses its decision row on the extracted netlist (0.288 ns at tt, 0.432 ns at ss_cold, against 0.3 ns). Both are listed in `signoff/pending`. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`.
+The flow's worst slack is a removal check at the write flag's clear pin, from RDONE, at the slow corner. OpenSTA's preset and clear arcs and recovery and removal checks are on in every stage, and a script after the final report stops the flow if the path from RDONE through the request flop's clear pin to WL_REQ is missing. A picture of the routed block is in doc/sequencer_routed.png.
+
+Our own rows are met in the same run. They cover the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up and the sense timeout. They also cover strikes on the replica bitlines, the four access-latch nodes and both of its guard-gate outputs, the RDONE chain, and 8 mismatch samples of the read bench. The drawn slice's own configuration passes DRC and LVS and misses its decision row on the extracted netlist (0.288 ns at tt, 0.432 ns at ss_cold, against 0.3 ns), which is listed in `signoff/pending`. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`, and doc/datasheet.md gives every row by corner.
 
 ## Crossings
 
-Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim CONFIG BENCH --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The runs were made on the netlists of commit f22d510, and cell_write_margin took 20 mismatch samples.
+Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim CONFIG BENCH --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The runs were made on the netlists of commit f22d510, and cell_write_margin took 20 mismatch samples. The access latch has gained its second guard-gate output since then, which changes only the replica's figure, and the crossings were not run again.
 
 | Bench | Figure (limit) | A | B | C | D | E |
 |---|---|---|---|---|---|---|
@@ -145,7 +147,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit f22d510 took 64 minutes of wall time on 8 cores for `make check`, over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start only once the benches of the locked rows have started, about 32 minutes in, and take about 35 minutes at sf_cold. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
+The CI run of commit e810889 took 72 minutes of wall time on 8 cores for `make check`, over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start only once the benches of the locked rows have started, about 31 minutes in, and take about 40 minutes at sf_cold. The four planted faults of the macro configuration then took another 9.5 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
 
 ## Layout of the repository
 

@@ -2,9 +2,9 @@
 
 noodice is a 64-word by 4-bit static memory macro on SKY130 for a spacecraft controller. Every bit is a 12-transistor DICE cell (dual interlocked storage cell), so a charge strike on any one of its four storage nodes is undone by the other three. A SPEED pin selects a fast mode for nominal parts, or a margin mode with a later sense enable and a wider bitline split for parts whose thresholds have drifted under total dose. The macro uses nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells only. The timing is self-timed, so precharge, wordline and sense enable are ordered by sensing the far end of a net and not by delays.
 
-The macro is not signed off. In the CI run of commit f22d510 (`.ci/run` on a clean clone, which runs `make check`) both configurations, signoff/noodice.toml and signoff/col_slice.toml, ended with the verdict SIGNOFF OPEN. The rows that keep them open are listed under Open rows at the end.
+The macro is not signed off. In the CI run of commit e810889 (`.ci/run` on a clean clone with an empty HOME, which runs `make check`) both configurations, signoff/noodice.toml and signoff/col_slice.toml, ended with the verdict SIGNOFF OPEN. Every planted fault failed its row in that run. The rows that keep the verdict open are listed under Open rows at the end.
 
-Unless a table says otherwise, every figure here comes from that CI run and was simulated on the schematic, with estimated wire loads of 0.15 fF per um of metal. The only figures from an extracted layout are those of the drawn column slice in its own configuration. The timing diagram and the sweeps come from the real-number model, and each says so.
+Unless a table says otherwise, every figure here comes from that CI run and was simulated on the schematic, with estimated wire loads of 0.15 fF per um of metal. The only figures from an extracted layout are those of the drawn column slice in its own configuration. The model row compares the real-number model with the schematic in the same run. The timing diagram and the sweeps come from the model, outside CI, and each says so.
 
 ## Organisation
 
@@ -14,7 +14,7 @@ The array has 16 rows of 16 columns. Bit b of a word is stored in column slice b
 |---|---|
 | dice_cell | 12 transistors, X1 and X3 on BL, X2 and X4 on BLB. Restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
 | row_decoder | Two 2:4 predecoders, a static row select, four local wordline drivers a row (one for each column address), a matched READY path and one replica wordline driver for each tap |
-| replica | Fast and margin taps of two replica bitlines each with a NOR detector, the SAE driver, a sense timeout and the DICE access latch that holds PRE_N |
+| replica | Fast and margin taps of two replica bitlines each with a NOR detector, the SAE driver, a sense timeout and the DICE access latch that holds PRE_N, with two guard-gate outputs |
 | col_slice (x 4) | Precharge for four columns, 4:1 transmission-gate mux, write driver, StrongARM sense amplifier with its input pair in common centroid, DICE DOUT latch |
 | sequencer | Input registers, the request flop and the column decode, synthesised to sky130_fd_sc_hd |
 
@@ -66,32 +66,36 @@ RST_N resets the access latch and the request, read and fast flags at once, so p
 
 ![Fast and margin read at tt](datasheet_timing.png)
 
-The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures that the model bench measures on the schematic blocks at tt (model/params_tt.txt). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
+The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures in model/params_tt.txt, which the model bench measured on the schematic blocks at tt on the netlists of commit caad0a3 (`make model-params`, outside CI). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
 
 ## Specification rows
 
-The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit f22d510. A blank cell is a corner at which the row does not run. Note that the specification states read access and offset on the transistors with the extracted slice, while the macro benches still simulate the schematic slice, so those two rows are shown on the schematic only.
+The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit e810889. A blank cell is a corner at which the row does not run. Note that the specification states read access and offset on the transistors with the extracted slice, while the macro benches still simulate the schematic slice, so those two rows are shown on the schematic only.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.13 | 3.29 | 1.61 | 3.00 | 2.63 | schematic, read bench | met on the schematic |
+| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.16 | 3.40 | 1.71 | 3.09 | 2.74 | schematic, read bench | met on the schematic |
 | Sense-amplifier offset sigma, untrimmed, 40 samples | at most 10 mV | 5.94 | | | | | schematic, offset bench | met on the schematic |
-| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1771 | 1589 | 1922 | 1612 | 1585 | schematic, read bench | met |
+| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1760 | 1591 | 1877 | 1606 | 1583 | schematic, read bench | met |
 | Checkerboard and inverse, far row and column, fast mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_fast | met |
 | Checkerboard and inverse, far row and column, margin mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_margin | met |
 | Checkerboard and inverse, whole array, fast mode | 0 bits | 0 | | | | | schematic, array_p0 to array_p3 | met |
 | 40 fC strike on each node, both values | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, strike bench | met |
-| Standby current, clock stopped | at most 40 uA | | | 15.9 | | | schematic, leakage bench | met |
-| Fast-mode read energy per access | at most 5 pJ | 5.48 | | | | | schematic, read bench | missed |
-| Model's fast-mode access against the transistors | at most 15% | | | | | | model | not measured |
-| Self-checking sequencer bench around the model | 0 checks | | | | | | model | not measured |
+| Standby current, clock stopped | at most 40 uA | | | 16.1 | | | schematic, leakage bench | met |
+| Fast-mode read energy per access | at most 5 pJ | 5.57 | | | | | schematic, read bench | missed |
+| Model's fast-mode access against the transistors | at most 15% | 1.89 | 1.96 | 1.70 | 1.62 | 3.33 | model against schematic, model bench | met |
+| Self-checking sequencer bench around the model | 0 checks | 0 | | | | | model and sequencer RTL in Icarus, logic bench | met |
 | Sequencer outputs unknown after reset | 0 bits | 0 | | | | | RTL in Icarus | met |
 | Sequencer through the stock OpenROAD flow, router violations | 0 | 0 | | | | | routed sequencer | met |
-| Routed sequencer, worst setup or hold slack, 5% derate | at least 0 ns | 0.181 | | | | | routed sequencer, slow and fast Liberty | met |
-| Margin-mode read access (stretch) | at most 12 ns | 3.19 | 4.82 | 2.48 | 4.14 | 4.12 | schematic, read bench | met |
-| 100 fC strike on each node, both values (stretch) | 0 bits | 18 | 20 | 34 | 18 | 8 | schematic, strike bench | missed |
+| Routed sequencer, worst setup or hold slack, 5% derate | at least 0 ns | 0.0889 | | | | | routed sequencer, ss_n40C_1v60 and ff_n40C_1v95 Liberty | met |
+| Margin-mode read access (stretch) | at most 12 ns | 3.24 | 4.89 | 2.61 | 4.23 | 4.26 | schematic, read bench | met |
+| 100 fC strike on each node, both values (stretch) | 0 bits | 18 | 20 | 16 | 18 | 8 | schematic, strike bench | missed |
 
-Read access is taken from CLK at 50% to the slowest DOUT bit past 90% of VPWR (a 1) or 10% (a 0), the worse of reading 0 and 1 at the far cell. Each measured read follows a read of the opposite value, so DOUT always has an edge. The flow rows time the sequencer at the kit's slow and fast Liberty corners in one run, so they carry a tt label only.
+Read access is taken from CLK at 50% to the slowest DOUT bit past 90% of VPWR (a 1) or 10% (a 0), the worse of reading 0 and 1 at the far cell. Each measured read follows a read of the opposite value, so DOUT always has an edge.
+
+The model row runs the block decks on the schematic at each corner, feeds their figures to the model and compares the model's fast-mode access with a transistor read of the far word at the same corner. The model's access is within 1.6 to 3.3% of the transistors', the worst at fs_hot. The logic bench runs the sequencer RTL inside the model in Icarus, and none of its 2305 checks failed.
+
+The flow rows time the routed sequencer at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners in one run, so they carry a tt label only. Timing uses a 5% derate and a minimum input delay of 0 ns on the data inputs, and it includes the preset and clear arcs of the request flop and their recovery and removal checks. The worst slack, 0.0889 ns, is a removal check at the RESET_B pin of the write flop, from RDONE, at the slow corner.
 
 ![Read access by corner](datasheet_access.png)
 
@@ -101,16 +105,16 @@ These are rows of our own from the same run. They hold the replica timing to its
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 1115 | 1090 | 1093 | 1247 | 827 | schematic, read bench |
-| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.995 | 1.27 | 0.755 | 1.09 | 1.29 | schematic, read bench |
-| Narrowest margin split less the widest fast split (mV) | at least 100 | 591 | 379 | 746 | 303 | 690 | schematic, read bench |
-| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.403 | 0.708 | 0.287 | 0.545 | 0.612 | schematic, read bench |
+| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 1121 | 1093 | 1092 | 1248 | 852 | schematic, read bench |
+| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.968 | 1.17 | 0.818 | 1.02 | 1.25 | schematic, read bench |
+| Narrowest margin split less the widest fast split (mV) | at least 100 | 599 | 393 | 712 | 250 | 677 | schematic, read bench |
+| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.555 | 0.729 | 0.388 | 0.726 | 0.691 | schematic, read bench |
 | PRE_N falling to the bitline pair restored after a write (ns) | at most 2.5 | 0.892 | 1.41 | 0.641 | 1.33 | 0.897 | schematic, slice_rw |
 | Wordline to the 16th cell written (ns) | at most 1 | 0.0982 | 0.143 | 0.0827 | 0.113 | 0.159 | schematic, slice_rw |
 | Sense decision, SAE to SET_N or RESET_N, 60 mV split (ns) | at most 0.3 | 0.197 | 0.287 | 0.157 | 0.235 | 0.277 | schematic, slice_sense |
 | The same on the drawn slice (ns) | at most 0.3 | 0.288 | 0.432 | 0.232 | 0.355 | 0.409 | extracted layout, col_slice_sense |
 
-The fast-mode split at SAE is 0.83 to 1.25 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.30 to 0.75 V.
+The fast-mode split at SAE is 0.85 to 1.25 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.25 to 0.71 V.
 
 ![Bitline split at SAE by corner](datasheet_split.png)
 
@@ -122,16 +126,16 @@ The drawn slice misses its decision time at ss_cold, sf_cold and fs_hot. With ev
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Standby current of the whole macro | at most 40 uA | 15.9 uA | ff_hot (1.98 V, 125 C) | schematic, leakage bench, all 256 cells |
-| Read energy per fast read | at most 5 pJ | 5.48 pJ (missed) | tt (1.8 V, 27 C) | schematic, read bench, far variant |
+| Standby current of the whole macro | at most 40 uA | 16.1 uA | ff_hot (1.98 V, 125 C) | schematic, leakage bench, all 256 cells |
+| Read energy per fast read | at most 5 pJ | 5.57 pJ (missed) | tt (1.8 V, 27 C) | schematic, read bench, far variant |
 
 Standby is the average VPWR current from 20 to 40 ns of a transient with the clock stopped and every cell holding the checkerboard. Read energy is the charge drawn from VPWR over one 12 ns fast read cycle, precharge included, times VPWR, the largest of the measured fast reads. Each row runs only at the corner at which the specification states it, so there are no standby or energy figures at the other corners. The kit's standard-cell netlists carry no junction areas, so the sequencer and the pin buffers are simulated without drain junctions and their junction leakage is not in the standby figure.
 
-The read energy misses by about 10%. Wordlines are divided by column address and the replica closes them, but the selected bitline and data line still swing almost fully, the SAE net carries about 150 fF, and the DICE access latch adds about 0.1 pJ. Eight attempts and the budget by block are in Design failures, section Macro.
+The read energy misses by about 11%. Wordlines are divided by column address and the replica closes them, but the selected bitline and data line still swing almost fully and the SAE net carries about 150 fF. The DICE access latch adds about 0.1 pJ, and its second guard-gate output another 0.09 pJ. Eight attempts and the budget by block are in Design failures, section Macro.
 
 ## Strike tolerance
 
-The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.996 to 40.034 fC for the 40 fC strikes on the array in this run).
+The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.997 to 40.035 fC for the 40 fC strikes on the array in this run).
 
 The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on its 1-node. It flips at every corner, which shows that the benches can see an upset. The DICE cell under the same pulse does not.
 
@@ -141,16 +145,17 @@ The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on
 | DICE cell alone, in hold | X1 to X4, holding 0 and 1 (8) | 40 fC | 0 cells changed, every node back within 10% of its rail 0.225 to 0.329 ns after the strike | all five, and 20 mismatch samples at tt | schematic, cell_strike |
 | DICE cell alone, wordline open | X1 to X4, both values, 0.1 and 0.5 ns after the wordline (16) | 40 fC | 0 cells changed | all five, and 20 mismatch samples at tt | schematic, cell_strike_access |
 | Far-row cells in the macro | every node, both values, in hold and at about 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write | 40 fC | 0 bits | all five | schematic, strike bench |
-| The same (stretch) | as above | 100 fC | 8 to 34 bits | all five | schematic, strike bench |
+| The same (stretch) | as above | 100 fC | 8 to 20 bits | all five | schematic, strike bench |
 | DOUT latch | storage, stack and driver nodes, SET_N and RESET_N, in hold and during a read | 40 fC | 0 strikes that moved DOUT past half VPWR or changed the stored value | all five | schematic, latch_strike |
 | Replica bitlines | one bitline of the tap in use, as PRE_N rises or WL15 rises | 40 fC | 0 bits | all five | schematic, strike_replica |
 | Access latch storage nodes | active_a, active_b, active_n_a, active_n_b | 40 fC | 0 checks | sf_cold | schematic, strike_latch |
-| Access latch output | active, the guard-gate output | 40 fC | 10 checks (missed) | sf_cold | schematic, strike_latch |
+| Access latch, first guard-gate output | active | 40 fC | 0 checks | sf_cold | schematic, strike_latch |
+| Access latch, second guard-gate output | active_2 | 40 fC | 0 checks | sf_cold | schematic, strike_chain |
 | RDONE chain | done_fast, done_margin, DONE_N, done, rdone_1, RDONE | 40 fC | 0 checks | sf_cold | schematic, strike_chain |
 
-A check in the access-latch and RDONE-chain rows is a read bit wrong or a clock edge with the precharge still off. A strike on the guard-gate output of the access latch, while it holds the access open, turns the precharge on under the open wordline and cuts SAE short. That node, like every node of the precharge and sense-enable drivers after it, is a single node. The fix is two copies of those paths joined by guard gates at PRE_N and SAE (Design failures, section Strike).
+A check in the access-latch and RDONE-chain rows is a read bit wrong or a clock edge with the precharge still off. The access latch has two guard-gate outputs, active and active_2, on its complement pair. The first precharge stage and the sense-enable NAND switch only when both outputs agree, and a strike on one of them leaves those stages holding. The second output costs about 0.09 pJ a read and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area (Design failures, section Strike).
 
-No row strikes the sequencer's registers, which are plain kit flip-flops, the row decoder, or the precharge and SAE drivers.
+The stages after that join are single nodes. These are pre_1 to pre_3 on the way to PRE_N and sense_en_n, sense_en and sae_n on the way to SAE, and no row strikes them. No row strikes the sequencer's registers either, which are plain kit flip-flops, or the row decoder.
 
 ## Area
 
@@ -170,21 +175,38 @@ The total leaves out the pin buffers, the wiring between blocks and the power gr
 
 ## Model sweeps
 
-Access against supply (1.62 to 1.98 V) and temperature (-40 to 125 C) in both modes, and a March C- test over every word, run on the real-number model and are recorded in doc/model_sweeps.md with their run. The plot below is drawn by `scripts/datasheet_plots.py --sweeps` from doc/data/sweep_supply.csv and doc/data/sweep_temperature.csv, with the transistor figures where they were run.
+These runs are outside CI, on the netlists of commit caad0a3, at the typical process. `make sweeps` stepped the supply from 1.62 to 1.98 V at 27 C and the temperature from -40 to 125 C at 1.8 V. At each point the model bench measured the block figures on the schematic blocks, ran the model with them and ran the transistor read of the far word beside it. The figures at each point are in the note Model sweeps.
+
+| Sweep | Model, fast (ns) | Model, margin (ns) | Transistors, fast (ns) | Model error (%) |
+|---|---|---|---|---|
+| VPWR 1.62 to 1.98 V, 27 C | 2.523 to 1.711 | 3.934 to 2.726 | 2.575 to 1.742 | 1.73 to 2.04 |
+| Temperature -40 to 125 C, 1.8 V | 2.008 to 2.049 | 3.099 to 3.310 | 2.038 to 2.104 | 1.46 to 2.61 |
+
+Supply moves the fast access by 0.81 ns over its range and temperature by only 0.04 ns. The margin read stays 1.0 to 1.4 ns behind the fast one, and the model's access is 1.5 to 2.6% shorter than the transistor read at every point. The plot below is drawn by `scripts/datasheet_plots.py --sweeps` from doc/data/sweep_supply.csv and doc/data/sweep_temperature.csv.
 
 ![Read access against supply and temperature](datasheet_sweeps.png)
+
+`make march` ran March C- over all 64 words of the model with the block figures of tt, in fast and in margin mode, with a solid (0000) and an alternating (0101) background. Each run made 640 reads, and both read 0 errors. This shows only that the model's access sequence, addressing and write timing hold together at tt. The model has no cell or decoder faults for March C- to find.
+
+## Planted faults
+
+Each planted fault is a patch applied to a copy of the project, and the faults check passes when the patched copy fails the row named for it. In the CI run of commit e810889 the check passed 4 of 4 in the noodice configuration and 1 of 1 in col_slice.
+
+| Planted fault | Configuration | Row or check it must fail | Result with the fault |
+|---|---|---|---|
+| FAST_TAP inverted where the top feeds the decoder's tap select | noodice | model_agreement | 38.6% at fs_hot (model against schematic) |
+| The same | noodice | margin_later | -1.67 ns at ss_cold (schematic) |
+| RDONE no longer clears the request | noodice | logic_bench | 927 checks failed (model and RTL) |
+| MN4 of the DICE cell gated from X3 instead of X1 | noodice | cell_strike_upsets | 2 cells at fs_hot (schematic) |
+| Gate of input finger XIN4A wired to DLB instead of DL in the drawn slice | col_slice | LVS | 61 nfet_01v8 in the layout against 60 in the schematic |
 
 ## Open rows
 
 The sign-off verdict stays SIGNOFF OPEN while any of these stands. Each is listed in signoff/pending with its reason.
 
-- Read energy is 5.48 pJ at tt against 5 pJ (see Standby current and read energy).
-- A 40 fC strike on the access latch's guard-gate output gives 10 checks at sf_cold (see Strike tolerance).
+- Read energy is 5.57 pJ at tt against 5 pJ (see Standby current and read energy).
 - The drawn slice's extracted decision time is 0.288 ns at tt, 0.232 ns at ff_hot, 0.355 ns at sf_cold, 0.409 ns at fs_hot and 0.432 ns at ss_cold, against 0.3 ns.
 - The macro benches still simulate the schematic slice. The extracted slice misses its decision time at three corners, its DOUT latch takes 1.35 ns from SAE at ss_cold (0.79 ns on the schematic), longer than the sense timeout, and it reads wrong in its own bench at ss_cold, sf_cold and fs_hot. Read access and offset are therefore not yet shown with the extracted slice, as the specification asks.
-- The model's agreement with the transistors and the self-checking sequencer bench around the model were not measured in the run of commit f22d510, because the model was not yet built.
-- Two planted faults that need the model and the logic bench are not built. One inverts FAST_TAP where the top feeds the decoder's tap select, and the other stops RDONE from clearing the request.
-- The sequencer's flow is timed at ss_100C_1v60 and not at the slower ss_n40C_1v60, the data inputs have no minimum input delay for hold, and the request flop's preset and clear arcs are not timed. The 0.181 ns slack above is without these settings.
-- At the crossing of ss, 1.62 V and 125 C, run once outside CI on the schematic (README, section Crossings), the sense decision takes 0.310 ns against 0.3 ns. No locked corner has a slow NMOS at 125 C. The mend goes with the resizing of the sense amplifier for the drawn slice.
+- At the crossing of ss, 1.62 V and 125 C, run once outside CI on the schematic (README, section Crossings), the sense decision takes 0.310 ns against 0.3 ns. No locked corner has a slow NMOS at 125 C. A 6 um tail gave 0.301 ns, and the mend goes with the resizing of the sense amplifier for the drawn slice.
 
-The stretch row for 100 fC strikes is missed (8 to 34 bits) and gates nothing. Later work is the hardening of the sequencer's registers, a drawn cell and a whole-macro extraction, and the quadrupled cell that also survives a stuck-open device.
+The stretch row for 100 fC strikes is missed (8 to 20 bits) and gates nothing. Later work is the hardening of the sequencer's registers, a drawn cell and a whole-macro extraction, and the quadrupled cell that also survives a stuck-open device.

@@ -111,5 +111,5 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   1. The plain latch, a NOR2 and a NOR3: 10 checks on active and 1 on active_n. In an idle cycle a strike set the latch and left the precharge off until the next access ended. At 20% of the wordline pulse it pulled active low, so PRE_N fell under the open wordline, SAE lasted 72 ps and DOUT kept the old word.
   2. A DICE latch: PCH_REQ pulls both complement nodes low, each through its own stack that also holds end_n and RST_N, end or reset pulls both true nodes low, and active comes through a guard gate on the complement pair. No harm from any of the four storage nodes, but still 10 checks on active, the guard gate's output. Read energy 5.52 pJ at tt against 5.37 pJ with the plain latch.
   3. The same with 1.68 um set stacks and 0.84 um reset devices: the same counts, 5.48 pJ, and kept.
-  4. A second guard gate on the complement pair gives active_2, and the first precharge stage and the sense-enable NAND take both copies, each with a pull-up and a pull-down that need both copies to agree, so one struck copy leaves them holding. No harm from active or active_2 (strike_latch and strike_chain at sf_cold, schematic, private runs on the netlists of this change), and kept. It costs about 0.09 pJ a read (5.57 pJ at tt against 5.48 pJ) and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area.
+  4. A second guard gate on the complement pair gives active_2, and the first precharge stage and the sense-enable NAND take both copies, each with a pull-up and a pull-down that need both copies to agree, so one struck copy leaves them holding. No harm from active or active_2 (strike_latch and strike_chain at sf_cold, schematic, private runs and the CI run of commit e810889), and kept. It costs about 0.09 pJ a read (5.57 pJ at tt against 5.48 pJ) and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area.
   The stages after the join (pre_1 to pre_3, sense_en_n, sense_en and sae_n) are still single nodes. No row strikes them, and doubling them up to PRE_N and SAE would add about as much energy again.
