@@ -26,7 +26,7 @@ tt process, 1.8 V.
 | 85 | 2.038 | 3.263 | 2.086 | 2.29 |
 | 125 | 2.049 | 3.310 | 2.104 | 2.61 |
 
-Supply moves the fast access by 0.81 ns over the range and temperature by only 0.04 ns, because the mobility and threshold changes with temperature nearly cancel at 1.8 V. The margin read stays 1.0 to 1.4 ns behind the fast one at every point. The model reads about 2% fast at every point, which is the gap between the block deck, with four real cells and device loads for the rest of the array, and the top with the far array variant.
+Supply moves the fast access by 0.81 ns over the range and temperature by only 0.04 ns. We take this to be the fall of mobility with temperature and the fall of threshold nearly cancelling at 1.8 V, which no run here separates. The margin read stays 1.0 to 1.4 ns behind the fast one at every point. The model reads about 2% fast at every point, which is the gap between the block deck, with four real cells and device loads for the rest of the array, and the top with the far array variant.
 
 ![Read access against supply and temperature](datasheet_sweeps.png)
 
