@@ -11,14 +11,13 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# Drawn column slice; the script also writes the LVS netlist from the block files
+# Drawn column slice
 LAYOUT := build/layout/col_slice.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/col_slice.tcl netlist/precharge.spice netlist/col_mux.spice netlist/write_driver.spice \
-           netlist/sense_amp.spice netlist/dout_latch.spice netlist/col_slice.spice
+$(LAYOUT): layout/col_slice.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/col_slice.tcl < /dev/null
 

@@ -20,7 +20,7 @@ Cdout3 DOUT3 0 10f
 * START STATE OF THE LATCHES
 * The access latch starts idle (precharge on) and each DOUT latch holds 0.
 .ic v(xdut.xreplica.active_a)=0 v(xdut.xreplica.active_b)=0 v(xdut.xreplica.active_n_a)={vdd} v(xdut.xreplica.active_n_b)={vdd} v(xdut.xreplica.active)=0 v(xdut.xreplica.active_2)=0
-.ic v(xdut.xslice0.xlatch.x1)=0 v(xdut.xslice0.xlatch.x2)={vdd} v(xdut.xslice0.xlatch.x3)=0 v(xdut.xslice0.xlatch.x4)={vdd} v(DOUT0)=0
-.ic v(xdut.xslice1.xlatch.x1)=0 v(xdut.xslice1.xlatch.x2)={vdd} v(xdut.xslice1.xlatch.x3)=0 v(xdut.xslice1.xlatch.x4)={vdd} v(DOUT1)=0
-.ic v(xdut.xslice2.xlatch.x1)=0 v(xdut.xslice2.xlatch.x2)={vdd} v(xdut.xslice2.xlatch.x3)=0 v(xdut.xslice2.xlatch.x4)={vdd} v(DOUT2)=0
-.ic v(xdut.xslice3.xlatch.x1)=0 v(xdut.xslice3.xlatch.x2)={vdd} v(xdut.xslice3.xlatch.x3)=0 v(xdut.xslice3.xlatch.x4)={vdd} v(DOUT3)=0
+.ic v(xdut.xlatch0.x1)=0 v(xdut.xlatch0.x2)={vdd} v(xdut.xlatch0.x3)=0 v(xdut.xlatch0.x4)={vdd} v(DOUT0)=0
+.ic v(xdut.xlatch1.x1)=0 v(xdut.xlatch1.x2)={vdd} v(xdut.xlatch1.x3)=0 v(xdut.xlatch1.x4)={vdd} v(DOUT1)=0
+.ic v(xdut.xlatch2.x1)=0 v(xdut.xlatch2.x2)={vdd} v(xdut.xlatch2.x3)=0 v(xdut.xlatch2.x4)={vdd} v(DOUT2)=0
+.ic v(xdut.xlatch3.x1)=0 v(xdut.xlatch3.x2)={vdd} v(xdut.xlatch3.x3)=0 v(xdut.xlatch3.x4)={vdd} v(DOUT3)=0

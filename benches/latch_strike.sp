@@ -1,5 +1,8 @@
-DOUT latch of col_slice under 40 fC strikes in hold and during reads
+dout_latch under 40 fC strikes in hold and during reads of one col_slice
 
+.include ../netlist/gates.spice
+.include ../netlist/replica.spice
+.include ../netlist/col_select.spice
 .include ../netlist/precharge.spice
 .include ../netlist/col_mux.spice
 .include ../netlist/write_driver.spice
@@ -9,8 +12,9 @@ DOUT latch of col_slice under 40 fC strikes in hold and during reads
 
 .param split=0.15
 
-* SUPPLY
+* SUPPLIES
 VSUP vpwr 0 {vdd}
+VSLICE vslice 0 {vdd}
 
 * CONTROLS
 * One read every 8 ns from 2 ns, reading 1 and 0 in turn, SAE high for 2.5 ns.
@@ -41,8 +45,11 @@ VSAE sae_src 0 PWL(0 0 2n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 10n 0
 + )
 Xdrv_pre pre_src 0 0 vpwr vpwr pre_n sky130_fd_sc_hd__buf_2
 Xdrv_sel sel_src 0 0 vpwr vpwr sel0 sky130_fd_sc_hd__buf_2
-Xdrv_sae sae_src 0 0 vpwr vpwr sae sky130_fd_sc_hd__buf_2
-Xdrv_low 0 0 0 vpwr vpwr low sky130_fd_sc_hd__buf_2
+Xdrv_sel1 0 0 0 vpwr vpwr sel1 sky130_fd_sc_hd__buf_2
+Xdrv_sel2 0 0 0 vpwr vpwr sel2 sky130_fd_sc_hd__buf_2
+Xdrv_sel3 0 0 0 vpwr vpwr sel3 sky130_fd_sc_hd__buf_2
+Xdrv_wden 0 0 0 vpwr vpwr wden sky130_fd_sc_hd__buf_2
+Xdrv_din 0 0 0 vpwr vpwr din sky130_fd_sc_hd__buf_2
 
 * BITLINES
 VBL bl_src 0 PWL(0 {vdd} 0.5n {vdd} 0.6n {vdd} 8.5n {vdd} 8.6n {vdd-split} 16.5n {vdd-split}
@@ -80,16 +87,7 @@ CBLB2 blb2 0 25f
 CBL3 bl3 0 25f
 CBLB3 blb3 0 25f
 
-* SLICE
-xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_n sel0 low low low sae low low dout split vpwr 0 col_slice
-
-* OUTPUT LOADS
-Xflop 0 dout 0 0 vpwr vpwr flop_q sky130_fd_sc_hd__dfxtp_1
-CDOUT dout 0 10f
-Xsplit_load split 0 0 vpwr vpwr split_n sky130_fd_sc_hd__inv_1
-CSPLIT split 0 12f
-
-.ic v(xdut.xlatch.x1)=0 v(xdut.xlatch.x2)={vdd} v(xdut.xlatch.x3)=0 v(xdut.xlatch.x4)={vdd} v(dout)=0
+.include slice_fixture.spice
 .ic v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
 * STRIKES
@@ -98,85 +96,87 @@ CSPLIT split 0 12f
 * one in the hold that follows. The last four reads strike SET_N or RESET_N while the sense amplifier decides.
 .param amplitude = {40f / (100p - 10p)}
 * x1: read, hold, storing 1 then 0
-Istrike1 xdut.xlatch.x1 0 EXP(0 {amplitude} 3.4n 10p 3.4n 100p)
-Istrike2 xdut.xlatch.x1 0 EXP(0 {amplitude} 7n 10p 7n 100p)
-Istrike3 0 xdut.xlatch.x1 EXP(0 {amplitude} 11.4n 10p 11.4n 100p)
-Istrike4 0 xdut.xlatch.x1 EXP(0 {amplitude} 15n 10p 15n 100p)
+Istrike1 xlatch.x1 0 EXP(0 {amplitude} 3.4n 10p 3.4n 100p)
+Istrike2 xlatch.x1 0 EXP(0 {amplitude} 7n 10p 7n 100p)
+Istrike3 0 xlatch.x1 EXP(0 {amplitude} 11.4n 10p 11.4n 100p)
+Istrike4 0 xlatch.x1 EXP(0 {amplitude} 15n 10p 15n 100p)
 * x2: read, hold, storing 1 then 0
-Istrike5 0 xdut.xlatch.x2 EXP(0 {amplitude} 19.4n 10p 19.4n 100p)
-Istrike6 0 xdut.xlatch.x2 EXP(0 {amplitude} 23n 10p 23n 100p)
-Istrike7 xdut.xlatch.x2 0 EXP(0 {amplitude} 27.4n 10p 27.4n 100p)
-Istrike8 xdut.xlatch.x2 0 EXP(0 {amplitude} 31n 10p 31n 100p)
+Istrike5 0 xlatch.x2 EXP(0 {amplitude} 19.4n 10p 19.4n 100p)
+Istrike6 0 xlatch.x2 EXP(0 {amplitude} 23n 10p 23n 100p)
+Istrike7 xlatch.x2 0 EXP(0 {amplitude} 27.4n 10p 27.4n 100p)
+Istrike8 xlatch.x2 0 EXP(0 {amplitude} 31n 10p 31n 100p)
 * x3: read, hold, storing 1 then 0
-Istrike9 xdut.xlatch.x3 0 EXP(0 {amplitude} 35.4n 10p 35.4n 100p)
-Istrike10 xdut.xlatch.x3 0 EXP(0 {amplitude} 39n 10p 39n 100p)
-Istrike11 0 xdut.xlatch.x3 EXP(0 {amplitude} 43.4n 10p 43.4n 100p)
-Istrike12 0 xdut.xlatch.x3 EXP(0 {amplitude} 47n 10p 47n 100p)
+Istrike9 xlatch.x3 0 EXP(0 {amplitude} 35.4n 10p 35.4n 100p)
+Istrike10 xlatch.x3 0 EXP(0 {amplitude} 39n 10p 39n 100p)
+Istrike11 0 xlatch.x3 EXP(0 {amplitude} 43.4n 10p 43.4n 100p)
+Istrike12 0 xlatch.x3 EXP(0 {amplitude} 47n 10p 47n 100p)
 * x4: read, hold, storing 1 then 0
-Istrike13 0 xdut.xlatch.x4 EXP(0 {amplitude} 51.4n 10p 51.4n 100p)
-Istrike14 0 xdut.xlatch.x4 EXP(0 {amplitude} 55n 10p 55n 100p)
-Istrike15 xdut.xlatch.x4 0 EXP(0 {amplitude} 59.4n 10p 59.4n 100p)
-Istrike16 xdut.xlatch.x4 0 EXP(0 {amplitude} 63n 10p 63n 100p)
+Istrike13 0 xlatch.x4 EXP(0 {amplitude} 51.4n 10p 51.4n 100p)
+Istrike14 0 xlatch.x4 EXP(0 {amplitude} 55n 10p 55n 100p)
+Istrike15 xlatch.x4 0 EXP(0 {amplitude} 59.4n 10p 59.4n 100p)
+Istrike16 xlatch.x4 0 EXP(0 {amplitude} 63n 10p 63n 100p)
 * set_drive2: read, hold, storing 1 then 0
-Istrike17 xdut.xlatch.set_drive2 0 EXP(0 {amplitude} 67.4n 10p 67.4n 100p)
-Istrike18 0 xdut.xlatch.set_drive2 EXP(0 {amplitude} 71n 10p 71n 100p)
-Istrike19 0 xdut.xlatch.set_drive2 EXP(0 {amplitude} 75.4n 10p 75.4n 100p)
-Istrike20 0 xdut.xlatch.set_drive2 EXP(0 {amplitude} 79n 10p 79n 100p)
+Istrike17 xlatch.set_drive2 0 EXP(0 {amplitude} 67.4n 10p 67.4n 100p)
+Istrike18 0 xlatch.set_drive2 EXP(0 {amplitude} 71n 10p 71n 100p)
+Istrike19 0 xlatch.set_drive2 EXP(0 {amplitude} 75.4n 10p 75.4n 100p)
+Istrike20 0 xlatch.set_drive2 EXP(0 {amplitude} 79n 10p 79n 100p)
 * set_drive4: read, hold, storing 1 then 0
-Istrike21 xdut.xlatch.set_drive4 0 EXP(0 {amplitude} 83.4n 10p 83.4n 100p)
-Istrike22 0 xdut.xlatch.set_drive4 EXP(0 {amplitude} 87n 10p 87n 100p)
-Istrike23 0 xdut.xlatch.set_drive4 EXP(0 {amplitude} 91.4n 10p 91.4n 100p)
-Istrike24 0 xdut.xlatch.set_drive4 EXP(0 {amplitude} 95n 10p 95n 100p)
+Istrike21 xlatch.set_drive4 0 EXP(0 {amplitude} 83.4n 10p 83.4n 100p)
+Istrike22 0 xlatch.set_drive4 EXP(0 {amplitude} 87n 10p 87n 100p)
+Istrike23 0 xlatch.set_drive4 EXP(0 {amplitude} 91.4n 10p 91.4n 100p)
+Istrike24 0 xlatch.set_drive4 EXP(0 {amplitude} 95n 10p 95n 100p)
 * reset_drive1: read, hold, storing 1 then 0
-Istrike25 0 xdut.xlatch.reset_drive1 EXP(0 {amplitude} 99.4n 10p 99.4n 100p)
-Istrike26 0 xdut.xlatch.reset_drive1 EXP(0 {amplitude} 103n 10p 103n 100p)
-Istrike27 xdut.xlatch.reset_drive1 0 EXP(0 {amplitude} 107.4n 10p 107.4n 100p)
-Istrike28 0 xdut.xlatch.reset_drive1 EXP(0 {amplitude} 111n 10p 111n 100p)
+Istrike25 0 xlatch.reset_drive1 EXP(0 {amplitude} 99.4n 10p 99.4n 100p)
+Istrike26 0 xlatch.reset_drive1 EXP(0 {amplitude} 103n 10p 103n 100p)
+Istrike27 xlatch.reset_drive1 0 EXP(0 {amplitude} 107.4n 10p 107.4n 100p)
+Istrike28 0 xlatch.reset_drive1 EXP(0 {amplitude} 111n 10p 111n 100p)
 * reset_drive3: read, hold, storing 1 then 0
-Istrike29 0 xdut.xlatch.reset_drive3 EXP(0 {amplitude} 115.4n 10p 115.4n 100p)
-Istrike30 0 xdut.xlatch.reset_drive3 EXP(0 {amplitude} 119n 10p 119n 100p)
-Istrike31 xdut.xlatch.reset_drive3 0 EXP(0 {amplitude} 123.4n 10p 123.4n 100p)
-Istrike32 0 xdut.xlatch.reset_drive3 EXP(0 {amplitude} 127n 10p 127n 100p)
+Istrike29 0 xlatch.reset_drive3 EXP(0 {amplitude} 115.4n 10p 115.4n 100p)
+Istrike30 0 xlatch.reset_drive3 EXP(0 {amplitude} 119n 10p 119n 100p)
+Istrike31 xlatch.reset_drive3 0 EXP(0 {amplitude} 123.4n 10p 123.4n 100p)
+Istrike32 0 xlatch.reset_drive3 EXP(0 {amplitude} 127n 10p 127n 100p)
 * set_stack2: read, hold, storing 1 then 0
-Istrike33 0 xdut.xlatch.set_stack2 EXP(0 {amplitude} 131.4n 10p 131.4n 100p)
-Istrike34 0 xdut.xlatch.set_stack2 EXP(0 {amplitude} 135n 10p 135n 100p)
-Istrike35 0 xdut.xlatch.set_stack2 EXP(0 {amplitude} 139.4n 10p 139.4n 100p)
-Istrike36 0 xdut.xlatch.set_stack2 EXP(0 {amplitude} 143n 10p 143n 100p)
+Istrike33 0 xlatch.set_stack2 EXP(0 {amplitude} 131.4n 10p 131.4n 100p)
+Istrike34 0 xlatch.set_stack2 EXP(0 {amplitude} 135n 10p 135n 100p)
+Istrike35 0 xlatch.set_stack2 EXP(0 {amplitude} 139.4n 10p 139.4n 100p)
+Istrike36 0 xlatch.set_stack2 EXP(0 {amplitude} 143n 10p 143n 100p)
 * set_stack4: read, hold, storing 1 then 0
-Istrike37 0 xdut.xlatch.set_stack4 EXP(0 {amplitude} 147.4n 10p 147.4n 100p)
-Istrike38 0 xdut.xlatch.set_stack4 EXP(0 {amplitude} 151n 10p 151n 100p)
-Istrike39 0 xdut.xlatch.set_stack4 EXP(0 {amplitude} 155.4n 10p 155.4n 100p)
-Istrike40 0 xdut.xlatch.set_stack4 EXP(0 {amplitude} 159n 10p 159n 100p)
+Istrike37 0 xlatch.set_stack4 EXP(0 {amplitude} 147.4n 10p 147.4n 100p)
+Istrike38 0 xlatch.set_stack4 EXP(0 {amplitude} 151n 10p 151n 100p)
+Istrike39 0 xlatch.set_stack4 EXP(0 {amplitude} 155.4n 10p 155.4n 100p)
+Istrike40 0 xlatch.set_stack4 EXP(0 {amplitude} 159n 10p 159n 100p)
 * reset_stack1: read, hold, storing 1 then 0
-Istrike41 0 xdut.xlatch.reset_stack1 EXP(0 {amplitude} 163.4n 10p 163.4n 100p)
-Istrike42 0 xdut.xlatch.reset_stack1 EXP(0 {amplitude} 167n 10p 167n 100p)
-Istrike43 0 xdut.xlatch.reset_stack1 EXP(0 {amplitude} 171.4n 10p 171.4n 100p)
-Istrike44 0 xdut.xlatch.reset_stack1 EXP(0 {amplitude} 175n 10p 175n 100p)
+Istrike41 0 xlatch.reset_stack1 EXP(0 {amplitude} 163.4n 10p 163.4n 100p)
+Istrike42 0 xlatch.reset_stack1 EXP(0 {amplitude} 167n 10p 167n 100p)
+Istrike43 0 xlatch.reset_stack1 EXP(0 {amplitude} 171.4n 10p 171.4n 100p)
+Istrike44 0 xlatch.reset_stack1 EXP(0 {amplitude} 175n 10p 175n 100p)
 * reset_stack3: read, hold, storing 1 then 0
-Istrike45 0 xdut.xlatch.reset_stack3 EXP(0 {amplitude} 179.4n 10p 179.4n 100p)
-Istrike46 0 xdut.xlatch.reset_stack3 EXP(0 {amplitude} 183n 10p 183n 100p)
-Istrike47 0 xdut.xlatch.reset_stack3 EXP(0 {amplitude} 187.4n 10p 187.4n 100p)
-Istrike48 0 xdut.xlatch.reset_stack3 EXP(0 {amplitude} 191n 10p 191n 100p)
+Istrike45 0 xlatch.reset_stack3 EXP(0 {amplitude} 179.4n 10p 179.4n 100p)
+Istrike46 0 xlatch.reset_stack3 EXP(0 {amplitude} 183n 10p 183n 100p)
+Istrike47 0 xlatch.reset_stack3 EXP(0 {amplitude} 187.4n 10p 187.4n 100p)
+Istrike48 0 xlatch.reset_stack3 EXP(0 {amplitude} 191n 10p 191n 100p)
 * SET_N: read, hold, storing 1 then 0
-Istrike49 0 xdut.set_n EXP(0 {amplitude} 195.4n 10p 195.4n 100p)
-Istrike50 xdut.set_n 0 EXP(0 {amplitude} 199n 10p 199n 100p)
-Istrike51 xdut.set_n 0 EXP(0 {amplitude} 203.4n 10p 203.4n 100p)
-Istrike52 xdut.set_n 0 EXP(0 {amplitude} 207n 10p 207n 100p)
+Istrike49 0 set_n EXP(0 {amplitude} 195.4n 10p 195.4n 100p)
+Istrike50 set_n 0 EXP(0 {amplitude} 199n 10p 199n 100p)
+Istrike51 set_n 0 EXP(0 {amplitude} 203.4n 10p 203.4n 100p)
+Istrike52 set_n 0 EXP(0 {amplitude} 207n 10p 207n 100p)
 * RESET_N: read, hold, storing 1 then 0
-Istrike53 xdut.reset_n 0 EXP(0 {amplitude} 211.4n 10p 211.4n 100p)
-Istrike54 xdut.reset_n 0 EXP(0 {amplitude} 215n 10p 215n 100p)
-Istrike55 0 xdut.reset_n EXP(0 {amplitude} 219.4n 10p 219.4n 100p)
-Istrike56 xdut.reset_n 0 EXP(0 {amplitude} 223n 10p 223n 100p)
+Istrike53 reset_n 0 EXP(0 {amplitude} 211.4n 10p 211.4n 100p)
+Istrike54 reset_n 0 EXP(0 {amplitude} 215n 10p 215n 100p)
+Istrike55 0 reset_n EXP(0 {amplitude} 219.4n 10p 219.4n 100p)
+Istrike56 reset_n 0 EXP(0 {amplitude} 223n 10p 223n 100p)
 * during the decision
-Istrike57 xdut.reset_n 0 EXP(0 {amplitude} 226.15n 10p 226.15n 100p)
-Istrike58 xdut.set_n 0 EXP(0 {amplitude} 234.15n 10p 234.15n 100p)
-Istrike59 xdut.set_n 0 EXP(0 {amplitude} 242.15n 10p 242.15n 100p)
-Istrike60 xdut.reset_n 0 EXP(0 {amplitude} 250.15n 10p 250.15n 100p)
+* 0.2 ns after sae_src starts to rise. The slice's local SAE buffer puts the sense amplifier's enable
+* about 0.1 ns behind SAE, and the strikes follow it so that they land while the sense amplifier resolves.
+Istrike57 reset_n 0 EXP(0 {amplitude} 226.2n 10p 226.2n 100p)
+Istrike58 set_n 0 EXP(0 {amplitude} 234.2n 10p 234.2n 100p)
+Istrike59 set_n 0 EXP(0 {amplitude} 242.2n 10p 242.2n 100p)
+Istrike60 reset_n 0 EXP(0 {amplitude} 250.2n 10p 250.2n 100p)
 
 * An EXP source sets no breakpoints. The 2 ps ceiling on the step resolves every 10 ps rise in place of
 * forced timepoints, and costs little on one slice.
 .tran 1p 258n 0 2p
-.save v(vpwr) v(dout) v(xdut.xlatch.x1) v(xdut.xlatch.x2) v(xdut.xlatch.x3) v(xdut.xlatch.x4)
+.save v(vpwr) v(dout) v(xlatch.x1) v(xlatch.x2) v(xlatch.x3) v(xlatch.x4)
 .save @istrike1[current] @istrike2[current] @istrike3[current] @istrike4[current] @istrike5[current] @istrike6[current] @istrike7[current] @istrike8[current] @istrike9[current] @istrike10[current] @istrike11[current] @istrike12[current] @istrike13[current] @istrike14[current] @istrike15[current] @istrike16[current] @istrike17[current] @istrike18[current] @istrike19[current] @istrike20[current] @istrike21[current] @istrike22[current] @istrike23[current] @istrike24[current] @istrike25[current] @istrike26[current] @istrike27[current] @istrike28[current] @istrike29[current] @istrike30[current] @istrike31[current] @istrike32[current] @istrike33[current] @istrike34[current] @istrike35[current] @istrike36[current] @istrike37[current] @istrike38[current] @istrike39[current] @istrike40[current] @istrike41[current] @istrike42[current] @istrike43[current] @istrike44[current] @istrike45[current] @istrike46[current] @istrike47[current] @istrike48[current] @istrike49[current] @istrike50[current] @istrike51[current] @istrike52[current] @istrike53[current] @istrike54[current] @istrike55[current] @istrike56[current] @istrike57[current] @istrike58[current] @istrike59[current] @istrike60[current]
 
 .control
@@ -184,7 +184,7 @@ run
 
 * STRIKE TABLE
 * Onset, end of the check, start of the DOUT check and stored value of each strike, in strike order.
-compose onset values 3.4n 7n 11.4n 15n 19.4n 23n 27.4n 31n 35.4n 39n 43.4n 47n 51.4n 55n 59.4n 63n 67.4n 71n 75.4n 79n 83.4n 87n 91.4n 95n 99.4n 103n 107.4n 111n 115.4n 119n 123.4n 127n 131.4n 135n 139.4n 143n 147.4n 151n 155.4n 159n 163.4n 167n 171.4n 175n 179.4n 183n 187.4n 191n 195.4n 199n 203.4n 207n 211.4n 215n 219.4n 223n 226.15n 234.15n 242.15n 250.15n
+compose onset values 3.4n 7n 11.4n 15n 19.4n 23n 27.4n 31n 35.4n 39n 43.4n 47n 51.4n 55n 59.4n 63n 67.4n 71n 75.4n 79n 83.4n 87n 91.4n 95n 99.4n 103n 107.4n 111n 115.4n 119n 123.4n 127n 131.4n 135n 139.4n 143n 147.4n 151n 155.4n 159n 163.4n 167n 171.4n 175n 179.4n 183n 187.4n 191n 195.4n 199n 203.4n 207n 211.4n 215n 219.4n 223n 226.2n 234.2n 242.2n 250.2n
 compose check_end values 6.9n 9.9n 14.9n 17.9n 22.9n 25.9n 30.9n 33.9n 38.9n 41.9n 46.9n 49.9n 54.9n 57.9n 62.9n 65.9n 70.9n 73.9n 78.9n 81.9n 86.9n 89.9n 94.9n 97.9n 102.9n 105.9n 110.9n 113.9n 118.9n 121.9n 126.9n 129.9n 134.9n 137.9n 142.9n 145.9n 150.9n 153.9n 158.9n 161.9n 166.9n 169.9n 174.9n 177.9n 182.9n 185.9n 190.9n 193.9n 198.9n 201.9n 206.9n 209.9n 214.9n 217.9n 222.9n 225.9n 230.9n 238.9n 246.9n 254.9n
 compose check_from values 3.4n 7n 11.4n 15n 19.4n 23n 27.4n 31n 35.4n 39n 43.4n 47n 51.4n 55n 59.4n 63n 67.4n 71n 75.4n 79n 83.4n 87n 91.4n 95n 99.4n 103n 107.4n 111n 115.4n 119n 123.4n 127n 131.4n 135n 139.4n 143n 147.4n 151n 155.4n 159n 163.4n 167n 171.4n 175n 179.4n 183n 187.4n 191n 195.4n 199n 203.4n 207n 211.4n 215n 219.4n 223n 228n 236n 244n 252n
 compose stored values 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0
@@ -206,10 +206,10 @@ while index < length(onset)
   let dout_high = vecmax(v(dout) - 10 * (1 - window))
   let last = (time ge check_end[index] - 20p) & (time le check_end[index])
   let count = mean(last)
-  let x1 = mean(v(xdut.xlatch.x1) * last) / count
-  let x2 = mean(v(xdut.xlatch.x2) * last) / count
-  let x3 = mean(v(xdut.xlatch.x3) * last) / count
-  let x4 = mean(v(xdut.xlatch.x4) * last) / count
+  let x1 = mean(v(xlatch.x1) * last) / count
+  let x2 = mean(v(xlatch.x2) * last) / count
+  let x3 = mean(v(xlatch.x3) * last) / count
+  let x4 = mean(v(xlatch.x4) * last) / count
   let dout_end = mean(v(dout) * last) / count
   let crossed = value * (dout_low lt half) + (1 - value) * (dout_high gt half)
   let odd = value * (x1 + x3) + (1 - value) * (x2 + x4)

@@ -231,10 +231,35 @@ Xdecoder RA0 RA1 RA2 RA3 SEL0 SEL1 SEL2 SEL3 FAST_TAP WL_REQ PRE_N DONE_N WDEN
 Cwden WDEN_G 0 12f $ estimate, 80 um
 
 * COLUMN SLICES
-Xslice0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW0 DOUT0 SPLIT0 VPWR 0 col_slice
-Xslice1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW1 DOUT1 SPLIT1 VPWR 0 col_slice
-Xslice2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW2 DOUT2 SPLIT2 VPWR 0 col_slice
-Xslice3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW3 DOUT3 SPLIT3 VPWR 0 col_slice
+Xslice0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW0 SET_N0 RESET_N0 VPWR 0 col_slice
+Xslice1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW1 SET_N1 RESET_N1 VPWR 0 col_slice
+Xslice2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW2 SET_N2 RESET_N2 VPWR 0 col_slice
+Xslice3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW3 SET_N3 RESET_N3 VPWR 0 col_slice
+
+* COLUMN SELECTS GATED WITH SAE
+Xcol_select SEL0 SEL1 SEL2 SEL3 SAE COL_N0 COL_N1 COL_N2 COL_N3 VPWR 0 col_select
+Ccol_n0 COL_N0 0 12f $ estimate, 80 um across the slices
+Ccol_n1 COL_N1 0 12f
+Ccol_n2 COL_N2 0 12f
+Ccol_n3 COL_N3 0 12f
+
+* DOUT LATCHES
+Xlatch0 SET_N0 RESET_N0 SAE DOUT0 SPLIT0 VPWR 0 dout_latch
+Xlatch1 SET_N1 RESET_N1 SAE DOUT1 SPLIT1 VPWR 0 dout_latch
+Xlatch2 SET_N2 RESET_N2 SAE DOUT2 SPLIT2 VPWR 0 dout_latch
+Xlatch3 SET_N3 RESET_N3 SAE DOUT3 SPLIT3 VPWR 0 dout_latch
+Cset_n0 SET_N0 0 1.5f $ estimate, 10 um from the slice to its latch
+Creset_n0 RESET_N0 0 1.5f
+Cset_n1 SET_N1 0 1.5f
+Creset_n1 RESET_N1 0 1.5f
+Cset_n2 SET_N2 0 1.5f
+Creset_n2 RESET_N2 0 1.5f
+Cset_n3 SET_N3 0 1.5f
+Creset_n3 RESET_N3 0 1.5f
 
 * REPLICA AND INTERLOCKS
 Xreplica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE
@@ -303,8 +328,8 @@ def block_start_state():
              ".ic v(xreplica.active_a)=0 v(xreplica.active_b)=0 v(xreplica.active_n_a)={vdd} "
              "v(xreplica.active_n_b)={vdd} v(xreplica.active)=0 v(xreplica.active_2)=0"]
     for bit in range(4):
-        lines.append(f".ic v(xslice{bit}.xlatch.x1)=0 v(xslice{bit}.xlatch.x2)={{vdd}} v(xslice{bit}.xlatch.x3)=0 "
-                     f"v(xslice{bit}.xlatch.x4)={{vdd}} v(DOUT{bit})=0")
+        lines.append(f".ic v(xlatch{bit}.x1)=0 v(xlatch{bit}.x2)={{vdd}} v(xlatch{bit}.x3)=0 "
+                     f"v(xlatch{bit}.x4)={{vdd}} v(DOUT{bit})=0")
     for row, column in model_word_cells():
         one, zero = ("{vdd}", "0") if make_array.checkerboard(row, column) else ("0", "{vdd}")
         node = f"xr{row}c{column}"

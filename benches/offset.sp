@@ -1,5 +1,8 @@
 col_slice sense amplifier input offset by a slow differential ramp
 
+.include ../netlist/gates.spice
+.include ../netlist/replica.spice
+.include ../netlist/col_select.spice
 .include ../netlist/precharge.spice
 .include ../netlist/col_mux.spice
 .include ../netlist/write_driver.spice
@@ -12,8 +15,9 @@ col_slice sense amplifier input offset by a slow differential ramp
 .param slope='step/period' stop=245n
 .param diff_begin='start-first*slope' diff_end='start+(stop-first)*slope'
 
-* SUPPLY
+* SUPPLIES
 VSUP vpwr 0 {vdd}
+VSLICE vslice 0 {vdd}
 
 * CONTROLS
 * Precharge stays off and column 0 stays selected, so the ramp reaches the data lines whenever SAE is low.
@@ -22,8 +26,11 @@ VSEL sel_src 0 PWL(0 {vdd} 1n {vdd})
 VSAE sae_src 0 PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 5n 0) r=2n
 Xdrv_pre pre_src 0 0 vpwr vpwr pre_n sky130_fd_sc_hd__buf_2
 Xdrv_sel sel_src 0 0 vpwr vpwr sel0 sky130_fd_sc_hd__buf_2
-Xdrv_sae sae_src 0 0 vpwr vpwr sae sky130_fd_sc_hd__buf_2
-Xdrv_low 0 0 0 vpwr vpwr low sky130_fd_sc_hd__buf_2
+Xdrv_sel1 0 0 0 vpwr vpwr sel1 sky130_fd_sc_hd__buf_2
+Xdrv_sel2 0 0 0 vpwr vpwr sel2 sky130_fd_sc_hd__buf_2
+Xdrv_sel3 0 0 0 vpwr vpwr sel3 sky130_fd_sc_hd__buf_2
+Xdrv_wden 0 0 0 vpwr vpwr wden sky130_fd_sc_hd__buf_2
+Xdrv_din 0 0 0 vpwr vpwr din sky130_fd_sc_hd__buf_2
 
 * BITLINE RAMP
 * Each bitline is driven through 1 kOhm into its 25 fF estimate, about the source impedance of a reading cell.
@@ -40,16 +47,7 @@ CBLB2 blb2 0 25f
 CBL3 bl3 0 25f
 CBLB3 blb3 0 25f
 
-* SLICE
-xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_n sel0 low low low sae low low dout split vpwr 0 col_slice
-
-* OUTPUT LOADS
-Xflop 0 dout 0 0 vpwr vpwr flop_q sky130_fd_sc_hd__dfxtp_1
-CDOUT dout 0 10f
-Xsplit_load split 0 0 vpwr vpwr split_n sky130_fd_sc_hd__inv_1
-CSPLIT split 0 12f
-
-.ic v(xdut.xlatch.x1)=0 v(xdut.xlatch.x2)={vdd} v(xdut.xlatch.x3)=0 v(xdut.xlatch.x4)={vdd} v(dout)=0
+.include slice_fixture.spice
 .ic v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
 .save v(dout)

@@ -3,8 +3,8 @@ noodice replica interlock with the sense amplifiers never reporting a split
 * Two fast reads of the far word with SPLIT0 to SPLIT3 held low, as if no sense
 * amplifier decided. The sense timeout must end each access, so PRE_N returns, the
 * request clears and the second read runs as the first. The periphery is real
-* (sequencer, decoder, replica, four slices); the array is left out and each
-* bitline is a 25 fF load.
+* (sequencer, decoder, replica, column selects, four slices and their DOUT latches);
+* the array is left out and each bitline is a 25 fF load.
 
 .include netlist/gates.spice
 .include netlist/row_decoder.spice
@@ -15,6 +15,7 @@ noodice replica interlock with the sense amplifiers never reporting a split
 .include netlist/sense_amp.spice
 .include netlist/dout_latch.spice
 .include netlist/col_slice.spice
+.include netlist/col_select.spice
 .include build/netlist/sequencer.spice
 
 Vvpwr VPWR 0 {vdd}
@@ -125,7 +126,8 @@ Xload_wl15_2 WL15_2 wordline_load
 Xload_wl15_3 WL15_3 wordline_load
 
 * SLICES
-Xslice0 bl0_0 blb0_0 bl0_1 blb0_1 bl0_2 blb0_2 bl0_3 blb0_3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G din_reg0 DOUT0 SPLIT0 VPWR 0 col_slice
+Xslice0 bl0_0 blb0_0 bl0_1 blb0_1 bl0_2 blb0_2 bl0_3 blb0_3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G din_reg0 SET_N0 RESET_N0 VPWR 0 col_slice
 Cbl0_0 bl0_0 0 25f
 Cblb0_0 blb0_0 0 25f
 Cbl0_1 bl0_1 0 25f
@@ -134,7 +136,8 @@ Cbl0_2 bl0_2 0 25f
 Cblb0_2 blb0_2 0 25f
 Cbl0_3 bl0_3 0 25f
 Cblb0_3 blb0_3 0 25f
-Xslice1 bl1_0 blb1_0 bl1_1 blb1_1 bl1_2 blb1_2 bl1_3 blb1_3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G din_reg1 DOUT1 SPLIT1 VPWR 0 col_slice
+Xslice1 bl1_0 blb1_0 bl1_1 blb1_1 bl1_2 blb1_2 bl1_3 blb1_3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G din_reg1 SET_N1 RESET_N1 VPWR 0 col_slice
 Cbl1_0 bl1_0 0 25f
 Cblb1_0 blb1_0 0 25f
 Cbl1_1 bl1_1 0 25f
@@ -143,7 +146,8 @@ Cbl1_2 bl1_2 0 25f
 Cblb1_2 blb1_2 0 25f
 Cbl1_3 bl1_3 0 25f
 Cblb1_3 blb1_3 0 25f
-Xslice2 bl2_0 blb2_0 bl2_1 blb2_1 bl2_2 blb2_2 bl2_3 blb2_3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G din_reg2 DOUT2 SPLIT2 VPWR 0 col_slice
+Xslice2 bl2_0 blb2_0 bl2_1 blb2_1 bl2_2 blb2_2 bl2_3 blb2_3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G din_reg2 SET_N2 RESET_N2 VPWR 0 col_slice
 Cbl2_0 bl2_0 0 25f
 Cblb2_0 blb2_0 0 25f
 Cbl2_1 bl2_1 0 25f
@@ -152,7 +156,8 @@ Cbl2_2 bl2_2 0 25f
 Cblb2_2 blb2_2 0 25f
 Cbl2_3 bl2_3 0 25f
 Cblb2_3 blb2_3 0 25f
-Xslice3 bl3_0 blb3_0 bl3_1 blb3_1 bl3_2 blb3_2 bl3_3 blb3_3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G din_reg3 DOUT3 SPLIT3 VPWR 0 col_slice
+Xslice3 bl3_0 blb3_0 bl3_1 blb3_1 bl3_2 blb3_2 bl3_3 blb3_3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G din_reg3 SET_N3 RESET_N3 VPWR 0 col_slice
 Cbl3_0 bl3_0 0 25f
 Cblb3_0 blb3_0 0 25f
 Cbl3_1 bl3_1 0 25f
@@ -161,6 +166,48 @@ Cbl3_2 bl3_2 0 25f
 Cblb3_2 blb3_2 0 25f
 Cbl3_3 bl3_3 0 25f
 Cblb3_3 blb3_3 0 25f
+
+* COLUMN SELECTS
+Xcol_select SEL0 SEL1 SEL2 SEL3 SAE COL_N0 COL_N1 COL_N2 COL_N3 VPWR 0 col_select
+Ccol_n0 COL_N0 0 12f
+Ccol_n1 COL_N1 0 12f
+Ccol_n2 COL_N2 0 12f
+Ccol_n3 COL_N3 0 12f
+
+* DOUT LATCHES
+* Their SPLIT outputs carry only their wire, because the replica sees SPLIT_HELD.
+Xlatch0 SET_N0 RESET_N0 SAE DOUT0 SPLIT0 VPWR 0 dout_latch
+Xlatch1 SET_N1 RESET_N1 SAE DOUT1 SPLIT1 VPWR 0 dout_latch
+Xlatch2 SET_N2 RESET_N2 SAE DOUT2 SPLIT2 VPWR 0 dout_latch
+Xlatch3 SET_N3 RESET_N3 SAE DOUT3 SPLIT3 VPWR 0 dout_latch
+Cset_n0 SET_N0 0 1.5f
+Creset_n0 RESET_N0 0 1.5f
+Cset_n1 SET_N1 0 1.5f
+Creset_n1 RESET_N1 0 1.5f
+Cset_n2 SET_N2 0 1.5f
+Creset_n2 RESET_N2 0 1.5f
+Cset_n3 SET_N3 0 1.5f
+Creset_n3 RESET_N3 0 1.5f
+Csplit0 SPLIT0 0 3f
+Csplit1 SPLIT1 0 6f
+Csplit2 SPLIT2 0 9f
+Csplit3 SPLIT3 0 12f
+
+* OUTPUT LOADS
+Xcapture0 0 DOUT0 0 0 VDRIVE VDRIVE capture0 sky130_fd_sc_hd__dfxtp_1
+Xcapture1 0 DOUT1 0 0 VDRIVE VDRIVE capture1 sky130_fd_sc_hd__dfxtp_1
+Xcapture2 0 DOUT2 0 0 VDRIVE VDRIVE capture2 sky130_fd_sc_hd__dfxtp_1
+Xcapture3 0 DOUT3 0 0 VDRIVE VDRIVE capture3 sky130_fd_sc_hd__dfxtp_1
+Cdout0 DOUT0 0 10f
+Cdout1 DOUT1 0 10f
+Cdout2 DOUT2 0 10f
+Cdout3 DOUT3 0 10f
+
+* START STATE
+.ic v(xlatch0.x1)=0 v(xlatch0.x2)={vdd} v(xlatch0.x3)=0 v(xlatch0.x4)={vdd} v(DOUT0)=0
+.ic v(xlatch1.x1)=0 v(xlatch1.x2)={vdd} v(xlatch1.x3)=0 v(xlatch1.x4)={vdd} v(DOUT1)=0
+.ic v(xlatch2.x1)=0 v(xlatch2.x2)={vdd} v(xlatch2.x3)=0 v(xlatch2.x4)={vdd} v(DOUT2)=0
+.ic v(xlatch3.x1)=0 v(xlatch3.x2)={vdd} v(xlatch3.x3)=0 v(xlatch3.x4)={vdd} v(DOUT3)=0
 
 .save v(vpwr) v(clk) v(pre_n) v(sae) v(rdone) v(pch_req) v(wl15_3)
 

@@ -1,6 +1,9 @@
 col_slice writes and reads the far cell of a 16-cell column
 
 .include ../build/netlist/dice_cell.spice
+.include ../netlist/gates.spice
+.include ../netlist/replica.spice
+.include ../netlist/col_select.spice
 .include ../netlist/precharge.spice
 .include ../netlist/col_mux.spice
 .include ../netlist/write_driver.spice
@@ -8,8 +11,9 @@ col_slice writes and reads the far cell of a 16-cell column
 .include ../netlist/dout_latch.spice
 .include ../netlist/col_slice.spice
 
-* SUPPLY
+* SUPPLIES
 VSUP vpwr 0 {vdd}
+VSLICE vslice 0 {vdd}
 
 * STIMULUS
 * Four 12 ns cycles starting at 1, 13, 25 and 37 ns: write 1, read, write 0, read.
@@ -26,14 +30,12 @@ VSAE sae_src 0 PWL(0 0 13.7n 0 13.75n {vdd} 16n {vdd} 16.05n 0 37.7n 0 37.75n {v
 * DRIVERS
 Xdrv_pre pre_src 0 0 vpwr vpwr pre_n sky130_fd_sc_hd__buf_2
 Xdrv_sel sel_src 0 0 vpwr vpwr sel0 sky130_fd_sc_hd__buf_2
+Xdrv_sel1 0 0 0 vpwr vpwr sel1 sky130_fd_sc_hd__buf_2
+Xdrv_sel2 0 0 0 vpwr vpwr sel2 sky130_fd_sc_hd__buf_2
+Xdrv_sel3 0 0 0 vpwr vpwr sel3 sky130_fd_sc_hd__buf_2
 Xdrv_wden wden_src 0 0 vpwr vpwr wden sky130_fd_sc_hd__buf_2
 Xdrv_din din_src 0 0 vpwr vpwr din sky130_fd_sc_hd__buf_2
-Xdrv_sae sae_src 0 0 vpwr vpwr sae sky130_fd_sc_hd__buf_2
 Xdrv_wl wl_src 0 0 vpwr vpwr wl sky130_fd_sc_hd__buf_4
-Xdrv_off 0 0 0 vpwr vpwr sel_off sky130_fd_sc_hd__buf_2
-
-* SLICE
-xdut bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 pre_n sel0 sel_off sel_off sel_off sae wden din dout split vpwr 0 col_slice
 
 * COLUMN 0
 Xcell0 bl0 blb0 0 vpwr 0 dice_cell
@@ -65,16 +67,11 @@ CBLB2 blb2 0 25f
 CBL3 bl3 0 25f
 CBLB3 blb3 0 25f
 
-* OUTPUT LOADS
-Xflop 0 dout 0 0 vpwr vpwr flop_q sky130_fd_sc_hd__dfxtp_1
-CDOUT dout 0 10f
-Xsplit_load split 0 0 vpwr vpwr split_n sky130_fd_sc_hd__inv_1
-CSPLIT split 0 12f
+.include slice_fixture.spice
 
 * INITIAL STATE
 * Every cell holds 0, which the far cell's first write must overturn.
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
-.ic v(xdut.xlatch.x1)=0 v(xdut.xlatch.x2)={vdd} v(xdut.xlatch.x3)=0 v(xdut.xlatch.x4)={vdd} v(dout)=0
 .ic v(xcell0.x1)=0 v(xcell0.x3)=0 v(xcell0.x2)={vdd} v(xcell0.x4)={vdd}
 .ic v(xcell1.x1)=0 v(xcell1.x3)=0 v(xcell1.x2)={vdd} v(xcell1.x4)={vdd}
 .ic v(xcell2.x1)=0 v(xcell2.x3)=0 v(xcell2.x2)={vdd} v(xcell2.x4)={vdd}
@@ -95,7 +92,7 @@ CSPLIT split 0 12f
 * PROBES
 EDIFF bl_diff 0 bl0 blb0 1
 
-.save v(bl_diff) v(wl) v(pre_n) v(sae) v(bl0) v(blb0) v(dout) v(xdut.set_n) v(xdut.reset_n)
+.save v(bl_diff) v(wl) v(pre_n) v(sae) v(bl0) v(blb0) v(dout) v(set_n) v(reset_n)
 .save v(xcell15.x1) v(xcell15.x2) v(xcell15.x3) v(xcell15.x4)
 .tran 5p 49n
 
@@ -116,7 +113,7 @@ EDIFF bl_diff 0 bl0 blb0 1
 * READ 1, CYCLE 2
 .meas tran sae_rise1 when v(sae)='vdd/2' rise=1
 .meas tran split_read1 find v(bl_diff) when v(sae)='vdd/2' rise=1
-.meas tran set_fall when v(xdut.set_n)='vdd/2' fall=1
+.meas tran set_fall when v(set_n)='vdd/2' fall=1
 .meas tran dout_up when v(dout)='0.9*vdd' rise=1
 .meas tran dout_read1 find v(dout) at=20n
 
@@ -137,7 +134,7 @@ EDIFF bl_diff 0 bl0 blb0 1
 * READ 0, CYCLE 4
 .meas tran sae_rise2 when v(sae)='vdd/2' rise=2
 .meas tran split_read0 find v(bl_diff) when v(sae)='vdd/2' rise=2
-.meas tran reset_fall when v(xdut.reset_n)='vdd/2' fall=1
+.meas tran reset_fall when v(reset_n)='vdd/2' fall=1
 .meas tran dout_down when v(dout)='0.1*vdd' fall=1
 .meas tran dout_read0 find v(dout) at=44n
 

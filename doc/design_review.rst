@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added three cases (R2-1 to R2-3). The first cut was then read as built, with short runs of its own (R3-1 to R3-13), and the revised plan once more by a fresh reader (D-1 to D-6).
+The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added three cases (R2-1 to R2-3). The first cut was then read as built, with short runs of its own (R3-1 to R3-13), and the revised plan once more by a fresh reader (D-1 to D-6). The design with the slice drawn was read a third time, with the drawn slice's extracted netlist simulated (R4-1 to R4-7).
 
 "Project row" means a row of our own in ``signoff/noodice.toml``. Status of each row (met, unmet, not built) is kept in ``signoff/pending`` and in the results table of the README.
 
@@ -194,3 +194,38 @@ The plan was reviewed before design by readers who had no part in it. They worke
      - A strike at a fixed delay after the wordline can land on a closed wordline.
      - Strikes at 20% and 80% of the wordline pulse that each deck measures in its first accesses; a row counts strikes that landed with the wordline below half VPWR.
      - ``strike`` (strike_wordline_open, strike_pulse_early, strike_pulse_late).
+   * - R4-1
+     - fatal
+     - The layout script read the netlist, placed devices by a search and routed them, and its wiring was 5 to 13 times the estimates (DL 40.1 fF, DLB 35.3 fF, PRE_N 20.8 fF, SAE 18.4 fF).
+     - The slice is drawn by hand in layout/col_slice.tcl: generated devices at typed coordinates, columns and fingers in loops, wires as explicit rectangles, and no netlist reader, placer or router. Wiring budgets were set before drawing. Extracted: DL 9.06 fF, DLB 9.12 fF, local SAE 5.37 fF, PRE_N 5.32 fF, each PRE_Nc 1.8 fF.
+     - ``signoff/col_slice.toml`` (drc, lvs, col_slice_decision_time); the net figures are read from ``signoff extract`` and listed in the README.
+   * - R4-2
+     - fatal
+     - With that wiring the slice took 1.09 pJ a read against 0.61 pJ on the schematic, and no energy figure or row covered the slice.
+     - A supply-charge figure on the slice bench (read_charge_fc, its own supply) with a row from the energy budget, and the column selects gated with SAE once in netlist/col_select.spice in place of the gating in every slice's mux. The row is not met (307 fC at tt against 210 fC) and is listed with the read energy.
+     - ``slice_sense`` (slice_read_charge, at tt), ``read`` (read_energy).
+   * - R4-3
+     - serious
+     - SPLIT followed the DOUT latch's port drivers, so the interlock could end a read before the latch flipped, and the slice configuration judged only the decision time.
+     - The DOUT latch is one instance a bit in the top, and SPLIT needs the driver that fired and the unforced pair of storage nodes high. Its storage PMOS are 0.84 um, and the sense timeout has six long-channel stages so that it outlasts the latest SPLIT. The slice bench's read errors and SAE to DOUT are rows at every corner on the drawn slice.
+     - ``slice_sense`` (slice_sense_errors, slice_sae_to_dout), ``slice_rw`` (slice_read_errors), ``replica_timeout``; SPLIT against the timeout was read in private copies of the read deck at tt, ss_cold, ff_hot and fs_hot (Design failures, Column slice).
+   * - R4-4
+     - serious
+     - The reset devices shared the slow global SAE with the tail, so its edge set the decision time, and the slice bench drove SAE from a kit buffer.
+     - A local two-inverter SAE buffer, skewed for the rising edge, on the slice's centre line. The StrongARM was resized for the drawn load (input fingers 2.8 x 0.18 um, 8 um tail, latch NMOS 0.18 um long). The slice bench takes SAE from the replica's SAE driver over its wire, loaded by the other slices' buffers, the four DOUT latches, the column-select gating and the timeout.
+     - ``col_slice_sense`` in ``signoff/col_slice.toml`` and ``slice_sense`` in the macro configuration, every corner on the extracted slice (0.289 ns at ss_cold).
+   * - R4-5
+     - serious
+     - The input pair's wiring was not symmetric (DL 4.8 fF above DLB, uneven coupling of mux enable on3 and of the tail), which gives a systematic offset that depends on the column and that a sigma over seeds hides.
+     - DL and DLB mirrored on metal2 between VGND shields, the mux controls crossing both at the same places: DL and DLB within 0.06 fF of each other, every mux control within 16 aF on the two lines. A bench of our own reads the offset of each column address on the nominal extracted slice.
+     - ``offset_columns`` (rows offset_column0 to offset_column3, at most 5 mV each at tt: 2.5 mV for every column), ``offset`` (sa_offset_sigma on the extracted slice).
+   * - R4-6
+     - serious
+     - The read energy was called out of reach, though the budget by block shows other levers as large as the bitline swing.
+     - Not fixed yet. The row stays open with its figure on the extracted macro.
+     - ``read`` (read_energy).
+   * - R4-7
+     - serious
+     - CI takes over an hour, two strike decks run about 40 minutes each, and eight far-variant runs fill most of the machine's memory.
+     - Not fixed yet.
+     - The wall time of ``.ci/run`` in the README.

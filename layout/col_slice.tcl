@@ -1,1620 +1,707 @@
-# Coordinates are Magic internal units of 5 nm.
 snap internal
 
-# PLAN
-set leaf_files {
-    netlist/precharge.spice
-    netlist/col_mux.spice
-    netlist/write_driver.spice
-    netlist/sense_amp.spice
-    netlist/dout_latch.spice
+# SIZES
+# Type, W and L in um, as in the netlist files. sense:XIN is each of the
+# eight input fingers and the two dummies.
+set size {
+    precharge:XP1   {p 0.5  0.15}
+    precharge:XP2   {p 0.5  0.15}
+    precharge:XP3   {p 0.42 0.15}
+    mux:XPI         {p 1.26 0.15}
+    mux:XNI         {n 0.84 0.15}
+    mux:XNT         {n 3.0  0.15}
+    mux:XPT         {p 1.5  0.15}
+    mux:XNC         {n 3.0  0.15}
+    mux:XPC         {p 1.5  0.15}
+    write:XP1       {p 0.84 0.15}
+    write:XN1       {n 0.42 0.15}
+    write:XN2       {n 4.0  0.15}
+    write:XN3       {n 4.0  0.15}
+    write:XN4       {n 4.0  0.15}
+    write:XN5       {n 4.0  0.15}
+    slice:XNB1      {n 4.0  0.15}
+    slice:XPB1      {p 1.0  0.15}
+    slice:XNB2      {n 1.0  0.15}
+    slice:XPB2      {p 10.0 0.15}
+    sense:XPD1      {p 0.5  0.15}
+    sense:XPD2      {p 0.5  0.15}
+    sense:XPD3      {p 0.42 0.15}
+    sense:XNT       {n 8.0  0.15}
+    sense:XIN       {n 2.8  0.18}
+    sense:XNL1      {n 4.0  0.18}
+    sense:XNL2      {n 4.0  0.18}
+    sense:XPL1      {p 1.0  0.15}
+    sense:XPL2      {p 1.0  0.15}
+    sense:XPR1      {p 0.84 0.3}
+    sense:XPR2      {p 0.84 0.3}
+    sense:XPR3      {p 0.84 0.3}
+    sense:XPR4      {p 0.84 0.3}
+    sense:XPE1      {p 0.84 0.3}
+    sense:XPE2      {p 0.84 0.3}
+    sense:XPM1      {p 4.0  0.18}
+    sense:XPM2      {p 4.0  0.18}
+    sense:XNM1      {n 0.42 0.15}
+    sense:XNM2      {n 0.42 0.15}
+    sense:XPO1      {p 0.42 0.15}
+    sense:XPO2      {p 0.42 0.15}
+    sense:XNO1      {n 2.0  0.15}
+    sense:XNO2      {n 2.0  0.15}
 }
-set top_file netlist/col_slice.spice
 set out_dir build/layout
 
-set column_pitch 1000       ;# 5 um, one array column
-set slice_width 4000
-set slot_pitch 92           ;# terminal stubs on metal2
-set track_pitch 128         ;# metal3 tracks, 0.34 um wide
-set trunk_pitch 128         ;# metal4 trunks, 0.34 um wide
-set diff_gap 60
+# Devices on DL and DLB get li alone on their strips, which keeps metal1 off
+# the data lines and away from the bitlines beside them.
+set bare {mux:XPT mux:XNT mux:XPC mux:XNC sense:XPD1 sense:XPD2 sense:XPD3 write:XN4 write:XN2}
 
-# Bitlines leave the top edge towards the array, a quarter and three
-# quarters into each column.
-set top_edge_nets {}
-set pinned [dict create]
-foreach column {0 1 2 3} {
-    lappend top_edge_nets bl$column blb$column
-    dict set pinned bl$column [expr {$column * $column_pitch + 250}]
-    dict set pinned blb$column [expr {$column * $column_pitch + 750}]
-}
-
-# NETLIST
-proc spice_lines {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line "\$"] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-proc read_subckts {path} {
-    global ports elements port_names
-    set current ""
-    foreach line [spice_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [string tolower [lindex $words 0]] {
-            .subckt {
-                set current [string tolower [lindex $words 1]]
-                set port_names($current) [lrange $words 2 end]
-                set ports($current) [string tolower [lrange $words 2 end]]
-                set elements($current) {}
-            }
-            .ends {set current ""}
-            default {
-                if {$current ne ""} {lappend elements($current) $words}
-            }
-        }
-    }
-}
-
-proc flatten {cell prefix map} {
-    global ports elements devices
-    foreach words $elements($cell) {
-        set name [string tolower [lindex $words 0]]
-        set nodes {}
-        set params [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] > 0} {
-                lassign [split $word =] key value
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes [string tolower $word]
-            }
-        }
-        set model [lindex $nodes end]
-        set nets {}
-        foreach node [lrange $nodes 0 end-1] {
-            if {[dict exists $map $node]} {
-                lappend nets [dict get $map $node]
-            } else {
-                lappend nets $prefix$node
-            }
-        }
-        switch -glob -- $name {
-            c* {
-                # Wire-load estimates of the top level give way to the drawn wires.
-                if {$prefix ne ""} {error "capacitor $prefix$name inside a block"}
-            }
-            x* {
-                if {[info exists ports($model)]} {
-                    set inner [dict create]
-                    foreach port $ports($model) net $nets {dict set inner $port $net}
-                    flatten $model $prefix$name/ $inner
-                } elseif {[regexp {^sky130_fd_pr__([np])fet_01v8$} $model -> type]} {
-                    lassign $nets drain gate source body
-                    set well [expr {$type eq "p" ? "vpwr" : "vgnd"}]
-                    if {$body ne $well} {error "$prefix$name has its body on $body"}
-                    if {[dict exists $params m] || [dict exists $params nf]} {
-                        error "$prefix$name: draw fingers as separate instances"
-                    }
-                    devices_add $prefix$name $type [dict get $params w] [dict get $params l] \
-                        [list $drain $source $gate]
-                } else {
-                    error "$prefix$name: unknown model $model"
-                }
-            }
-            default {error "$prefix$name: unexpected element"}
-        }
-    }
-}
-
-proc devices_add {name type w l nets} {
-    global devices
-    if {[dict exists $devices $name]} {error "$name twice"}
-    dict set devices $name [dict create type $type w $w l $l nets $nets]
-}
-
-# CELLS
-proc mag_rects {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set rects [dict create]
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    return $rects
-}
-
-proc extent {rects layers} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach layer $layers {
-        if {![dict exists $rects $layer]} continue
-        foreach rect [dict get $rects $layer] {
-            lassign $rect a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
+# DRAWING PRIMITIVES
+# um to Magic's internal units of 5 nm
+proc um {value} {return [expr {round($value * 200)}]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# One generated device per size, with a single gate contact at the bottom.
-# The terminals are read back from the cell: mcon strips over the left and
-# right diffusion, and the gate's mcon under the diffusion. Vias go at the
-# lower end of each strip, next to the channel.
-proc device_cell {type w l} {
+proc hwire {layer y x1 x2 {width 0.14}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.14}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$x + 0.35}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Contacts from li (or from metal1) up to metal2, 3 or 4
+proc stack {x y top {bottom 0}} {
+    if {$bottom == 0} {mcon $x $y}
+    via1 $x $y
+    if {$top >= 3} {via2 $x $y}
+    if {$top >= 4} {via3 $x $y}
+}
+
+# Substrate (p) or well (n) tie with its metal1
+proc tap {type x y} {
+    set diffusion [expr {$type eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
+    rect $diffusion [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+# DEVICES
+# A cell for each size and gate side, from the kit's generator. The gate
+# contact is poly and li only, so metal1 can pass over it.
+proc device_cell {type w l side bare} {
     global cell_info out_dir
-    set name [format "noodice_%sfet_w%s_l%s" $type \
-        [string map {. p} [format %.3f $w]] [string map {. p} [format %.3f $l]]]
+    set name [format "noodice_%sfet_w%s_l%s_%s%s" $type \
+        [string map {. p} [format %.3f $w]] [string map {. p} [format %.3f $l]] $side \
+        [expr {$bare ? "_li" : ""}]]
     if {[info exists cell_info($name)]} {return $name}
     load $name -silent
     box values 0 0 0 0
     set parameters [dict merge [sky130::sky130_fd_pr__${type}fet_01v8_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]]
+        [list w $w l $l nf 1 m 1 guard 0 topc [expr {$side eq "top"}] \
+        botc [expr {$side eq "bottom"}] full_metal 1 viagate 0]]
+    if {$bare} {lappend parameters viasrc 0 viadrn 0}
     sky130::sky130_fd_pr__${type}fet_01v8_draw $parameters
     select top cell
     set bbox [box values]
     save $out_dir/cells/$name
-    set rects [mag_rects $out_dir/cells/$name.mag]
-    set diff [extent $rects [list ${type}diff ${type}diffc ${type}mos]]
-    set terminals [dict create]
-    foreach contact [dict get $rects viali] {
-        lassign $contact x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2}]
-        if {$y2 <= [lindex $diff 1]} {
-            dict set terminals gate $contact
-        } elseif {$x < 0} {
-            dict set terminals left [list $x [expr {$y1 + 26}]]
-        } else {
-            dict set terminals right [list $x [expr {$y1 + 26}]]
+    set cell_info($name) [list $bbox [channel $out_dir/cells/$name.mag ${type}mos]]
+    return $name
+}
+
+# Extent of the channel in a saved cell, in internal units. A cell with no
+# half-lambda geometry is saved in lambda, without a magscale line.
+proc channel {path layer} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set scale 2
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            return [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
-    foreach key {gate left right} {
-        if {![dict exists $terminals $key]} {error "$name: no $key contact"}
-    }
-    set cell_info($name) [dict create bbox $bbox diff $diff terminals $terminals]
-    return $name
+    error "$path: no $layer"
 }
 
-# A well or substrate tap: licon, li, mcon.
-proc tap_cell {type} {
-    global cell_info out_dir
-    set name noodice_tap_$type
-    if {[info exists cell_info($name)]} {return $name}
-    load $name -silent
-    set diffusion [expr {$type eq "n" ? "nsd" : "psd"}]
-    set contact [expr {$type eq "n" ? "nsc" : "psc"}]
-    rect $diffusion -41 -41 41 41
-    rect locali -17 -33 17 33
-    rect $contact -17 -17 17 17
-    rect mcon -17 -17 17 17
-    rect metal1 -23 -29 23 29
-    select top cell
-    set bbox [box values]
-    save $out_dir/cells/$name
-    set cell_info($name) [dict create bbox $bbox diff {-41 -41 41 41}]
-    return $name
-}
+proc kind {key} {lindex [dict get $::size $key] 0}
+proc width {key} {lindex [dict get $::size $key] 1}
+proc length {key} {lindex [dict get $::size $key] 2}
 
-proc place {cell x y} {
+# Gate centre to strip centre
+proc offset {key} {expr {[length $key] / 2.0 + 0.145}}
+
+# A device with its gate at x. y is the edge of the diffusion on the side
+# of the gate contact (the top edge for a device with none), so devices in
+# a row line up on their contacts. A wide device can be drawn as fingers of
+# W/fingers, each placed by its own call.
+proc device {key x y side {fingers 1}} {
     global cell_info
-    lassign [dict get $cell_info($cell) bbox] x1 y1
-    box values [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    lassign [dict get $::size $key] type w l
+    set w [expr {round($w / $fingers * 200) / 200.0}]
+    set cell [device_cell $type $w $l $side [expr {$key in $::bare}]]
+    lassign $cell_info($cell) bbox channel
+    lassign $bbox bx1 by1
+    lassign $channel cx1 cy1 cx2 cy2
+    set origin_x [um $x]
+    set origin_y [expr {$side eq "bottom" ? [um $y] - $cy1 : [um $y] - $cy2}]
+    load col_slice
+    box values [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}] \
+        [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}]
     getcell $cell
 }
 
-# PLACEMENT
-# A row is a list of items: a device name, "tap", or "at X" to start no
-# further left than X. Terminals sit at least slot_pitch apart so that each one gets a
-# metal2 stub of its own into the channel under the row.
-proc row_layout {type items} {
-    global devices cell_info slot_pitch diff_gap flipped
-    set placed {}
-    set last_slot -1000000
-    set last_diff -1000000
-    set floor 60
-    foreach item $items {
-        switch -- [lindex $item 0] {
-            at {
-                set floor [lindex $item 1]
-                continue
-            }
-            tap {
-                set cell [tap_cell [expr {$type eq "p" ? "n" : "p"}]]
-                set net [expr {$type eq "p" ? "vpwr" : "vgnd"}]
-                set x [expr {max($floor + 41, $last_slot + $slot_pitch, $last_diff + $diff_gap + 41)}]
-                lappend placed [dict create cell $cell x $x kind tap \
-                    slots [list [list $x 0 $net]]]
-                set last_slot $x
-                set last_diff [expr {$x + 41}]
-                continue
-            }
-            default {
-                set name $item
-                set nets [dict get $devices $name nets]
-                if {[dict exists $flipped $name]} {
-                    lassign $nets drain source gate
-                    set nets [list $source $drain $gate]
-                }
-            }
-        }
-        set device [dict get $devices $name]
-        if {[dict get $device type] ne $type} {error "$name in a row of the other type"}
-        set cell [device_cell $type [dict get $device w] [dict get $device l]]
-        set info $cell_info($cell)
-        lassign [dict get $info terminals left] left_x left_y
-        lassign [dict get $info terminals right] right_x right_y
-        lassign [dict get $info diff] diff_x1 - diff_x2
-        set gate_x [expr {$right_x + $slot_pitch}]
-        set x [expr {max($floor - $diff_x1, $last_slot + $slot_pitch - $left_x, \
-            $last_diff + $diff_gap - $diff_x1)}]
-        lassign $nets drain source gate
-        lappend placed [dict create cell $cell x $x kind device name $item slots [list \
-            [list [expr {$x + $left_x}] $left_y $drain] \
-            [list [expr {$x + $right_x}] $right_y $source] \
-            [list [expr {$x + $gate_x}] gate $gate]]]
-        set last_slot [expr {$x + $gate_x}]
-        set last_diff [expr {$x + $diff_x2}]
-    }
-    return $placed
+# Two fingers of W/2 sharing the strip at x, gates joined
+proc pair {key x y side} {
+    set reach [offset $key]
+    device $key [expr {$x - $reach}] $y $side 2
+    device $key [expr {$x + $reach}] $y $side 2
+    set pad [pad_y $key $y $side]
+    set half [expr {max(0.165, [length $key] / 2)}]
+    rect poly [expr {$x - $reach - $half}] [expr {$pad - 0.165}] [expr {$x + $reach + $half}] [expr {$pad + 0.165}]
+    hwire locali $pad [expr {$x - $reach - $half}] [expr {$x + $reach + $half}] 0.17
 }
 
-# Estimated wire of a net: its span in each row, reaching to the median of
-# all its terminals when it has more than one row, and 7 um per row between.
-proc net_cost {net} {
-    global net_rows position
-    if {![dict exists $net_rows $net]} {return 0}
-    set all {}
-    dict for {row xs} [dict get $net_rows $net] {lappend all {*}$xs}
-    set all [lsort -integer $all]
-    set middle [lindex $all [expr {[llength $all] / 2}]]
-    set rows [dict keys [dict get $net_rows $net]]
-    set heights [lmap row $rows {set position($row)}]
-    set cost [expr {1400 * ([tcl::mathfunc::max {*}$heights] - [tcl::mathfunc::min {*}$heights])}]
-    dict for {row xs} [dict get $net_rows $net] {
-        if {[llength $rows] > 1} {lappend xs $middle}
-        set cost [expr {$cost + [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
-    }
-    return $cost
+# Centre of the gate contact as the generator draws it
+proc pad_y {key y side} {
+    set lift [expr {[kind $key] eq "p" ? 0.32 : 0.275}]
+    expr {$side eq "top" ? $y + $lift : $y - $lift}
 }
 
-proc layout_row {row} {
-    global row_type row_items row_placed cell_info slice_width
-    set row_placed($row) [row_layout $row_type($row) $row_items($row)]
-    set right 0
-    foreach item $row_placed($row) {
-        set right [expr {max($right, [dict get $item x] + [lindex [dict get $cell_info([dict get $item cell]) bbox] 2])}]
-    }
-    return [expr {$right <= $slice_width - 60}]
-}
-
-# Brings net_rows up to date with a row, and returns the nets it touched.
-proc apply_row {row} {
-    global row_placed row_nets net_rows
-    set nets [dict create]
-    foreach item $row_placed($row) {
-        foreach slot [dict get $item slots] {
-            dict lappend nets [lindex $slot 2] [lindex $slot 0]
-        }
-    }
-    set touched [lsort -unique [concat [dict keys $row_nets($row)] [dict keys $nets]]]
-    foreach net $touched {
-        if {[dict exists $nets $net]} {
-            dict set net_rows $net $row [dict get $nets $net]
-        } elseif {[dict exists $net_rows $net $row]} {
-            dict unset net_rows $net $row
-        }
-    }
-    set row_nets($row) $nets
-    return $touched
-}
-
-# Lays out rows after a change and returns the change in estimated wire;
-# a row that no longer fits counts as a large loss.
-proc try_rows {rows} {
-    global net_cost_of
-    set fits 1
-    set touched {}
-    foreach row $rows {
-        if {![layout_row $row]} {set fits 0}
-        lappend touched {*}[apply_row $row]
-    }
-    set delta 0
-    foreach net [lsort -unique $touched] {
-        set cost [net_cost $net]
-        set delta [expr {$delta + $cost - [dict get $net_cost_of $net]}]
-        dict set net_cost_of $net $cost
-    }
-    return [expr {$fits ? $delta : 1000000000}]
-}
-
-# Trunks already on a metal4 slot over the same channels
-proc slot_overlaps {slot first last} {
-    global taken
-    set count 0
-    if {[dict exists $taken $slot]} {
-        foreach span [dict get $taken $slot] {
-            if {[lindex $span 0] <= $last && $first <= [lindex $span 1]} {incr count}
-        }
-    }
-    return $count
-}
-
-proc swap_positions {first second} {
-    global position row_nets net_cost_of
-    set held $position($first)
-    set position($first) $position($second)
-    set position($second) $held
-    set delta 0
-    foreach net [lsort -unique [concat [dict keys $row_nets($first)] [dict keys $row_nets($second)]]] {
-        set cost [net_cost $net]
-        set delta [expr {$delta + $cost - [dict get $net_cost_of $net]}]
-        dict set net_cost_of $net $cost
-    }
-    return $delta
-}
-
-proc swap_items {first i second j} {
-    global row_items
-    set a [lindex $row_items($first) $i]
-    set b [lindex $row_items($second) $j]
-    lset row_items($first) $i $b
-    lset row_items($second) $j $a
-    return [try_rows [lsort -unique [list $first $second]]]
-}
-
-# SENSE BLOCK
-# The sense amplifier and the DOUT latch are placed by hand in short rows
-# under the channel-routed part. Over each row, metal2 tracks run inside the
-# diffusion (slots) and along the gate contacts. Metal3 verticals join them,
-# and the nets that leave the block rise on metal4 trunks.
-
-# One generated device with its gate contact on one side. Strips are the
-# metal1 over each diffusion contact.
-proc block_cell {type w l side} {
-    global cell_info out_dir
-    set name [format "noodice_%sfet_w%s_l%s_%s" $type \
-        [string map {. p} [format %.3f $w]] [string map {. p} [format %.3f $l]] $side]
-    if {[info exists cell_info($name)]} {return $name}
-    load $name -silent
-    box values 0 0 0 0
-    set top [expr {$side eq "top"}]
-    set parameters [dict merge [sky130::sky130_fd_pr__${type}fet_01v8_defaults] \
-        [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}] full_metal 1]]
-    sky130::sky130_fd_pr__${type}fet_01v8_draw $parameters
-    select top cell
-    set bbox [box values]
-    save $out_dir/cells/$name
-    set rects [mag_rects $out_dir/cells/$name.mag]
-    set diff [extent $rects [list ${type}diff ${type}diffc ${type}mos]]
-    lassign $diff - diff_y1 - diff_y2
-    set strips {}
-    set pads {}
-    foreach contact [dict get $rects viali] {
-        lassign $contact x1 y1 x2 y2
-        if {$y2 <= $diff_y1} {
-            lappend pads [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}] bottom]
-        } elseif {$y1 >= $diff_y2} {
-            lappend pads [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}] top]
-        } else {
-            lappend strips [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 12}] [expr {$y2 + 12}]]
-        }
-    }
-    set cell_info($name) [dict create bbox $bbox diff $diff \
-        strips [lsort -integer -index 0 $strips] pads [lsort -integer -index 0 $pads]]
-    return $name
-}
-
-# Lays out one row from left to right, y from the diffusion's bottom edge.
-# Items:
-#   dev NAME SIDE FLIP        FLIP puts the drain on the right
-#   dummy NAME NET OUTER      a copy of NAME with every terminal on NET
-#   abut                      the next item shares the last strip
-#   gap N                     N more of free space
-#   tap
-# SIDE "input" puts the gate on top for DL and at the bottom otherwise.
-proc block_row_layout {type items} {
-    global devices cell_info block_placed
-    set placed {}
-    set right_diff ""
-    set right_strip ""
-    set abut 0
-    foreach item $items {
-        set kind [lindex $item 0]
-        if {$kind eq "abut"} {
-            set abut 1
-            continue
-        }
-        if {$kind eq "gap"} {
-            set right_diff [expr {($right_diff eq "" ? -60 : $right_diff) + [lindex $item 1]}]
-            set right_strip ""
-            continue
-        }
-        if {$kind eq "tap"} {
-            # The strip stands for the whole tap, its metal for the middle
-            set cell [tap_cell [expr {$type eq "p" ? "n" : "p"}]]
-            set net [expr {$type eq "p" ? "vpwr" : "vgnd"}]
-            set x [expr {$right_diff eq "" ? 0 : $right_diff + 60 + 41}]
-            lappend placed [dict create cell $cell x $x y 41 height 82 left [expr {$x - 41}] \
-                right [expr {$x + 41}] strips [list [list $x 0 82 $net]] pads {} dummy ""]
-            set right_diff [expr {$x + 41}]
-            set right_strip ""
-            continue
-        }
-        set name [lindex $item 1]
-        set device [dict get $devices $name]
-        if {[dict get $device type] ne $type} {error "$name in a block row of the other type"}
-        lassign [dict get $device nets] drain source gate
-        set dummy ""
-        switch -- $kind {
-            dev {
-                lassign [lrange $item 2 end] side flip
-                set nets [expr {$flip ? [list $source $drain] : [list $drain $source]}]
-                set pad_net $gate
-            }
-            dummy {
-                lassign [lrange $item 2 end] net dummy
-                set side bottom
-                set nets [list $net $net]
-                set pad_net $net
-                set gate $net
-            }
-            default {error "unknown block item $item"}
-        }
-        if {$side eq "input"} {set side [expr {$gate eq "dl" ? "top" : "bottom"}]}
-        set cell [block_cell $type [dict get $device w] [dict get $device l] $side]
-        set info $cell_info($cell)
-        lassign [dict get $info diff] diff_x1 diff_y1 diff_x2 diff_y2
-        set strips [dict get $info strips]
-        if {$abut} {
-            lassign $right_strip shared_x shared_net
-            if {$shared_net ne [lindex $nets 0]} {error "$name: abuts $shared_net with [lindex $nets 0]"}
-            set x [expr {$shared_x - [lindex $strips 0 0]}]
-        } elseif {$right_diff eq ""} {
-            set x [expr {-$diff_x1}]
-        } else {
-            set x [expr {$right_diff + 60 - $diff_x1}]
-        }
-        set abut 0
-        set y [expr {-$diff_y1}]
-        set row_strips {}
-        foreach strip $strips net $nets {
-            lassign $strip sx sy1 sy2
-            lappend row_strips [list [expr {$x + $sx}] [expr {$sy1 + $y}] [expr {$sy2 + $y}] $net]
-        }
-        set row_pads {}
-        foreach pad [dict get $info pads] {
-            lassign $pad px1 py1 px2 py2 pad_side
-            lappend row_pads [list [expr {$x + $px1}] [expr {$py1 + $y}] [expr {$x + $px2}] [expr {$py2 + $y}] $pad_side $pad_net]
-        }
-        lappend placed [dict create cell $cell x $x y $y height [expr {$diff_y2 - $diff_y1}] \
-            left [expr {$x + $diff_x1}] right [expr {$x + $diff_x2}] \
-            strips $row_strips pads $row_pads dummy $dummy]
-        if {$kind ne "dummy"} {
-            if {[dict exists $block_placed $name]} {error "$name twice in the block"}
-            dict set block_placed $name 1
-        }
-        set right_diff [expr {$x + $diff_x2}]
-        set right_strip [list [expr {$x + [lindex $strips end 0]}] [lindex $nets end]]
-    }
-    return $placed
-}
-
-proc intervals_clear {left right intervals} {
-    foreach interval $intervals {
-        lassign $interval other_left other_right
-        if {$left < $other_right + 28 && $other_left < $right + 28} {return 0}
-    }
-    return 1
-}
-
-# Via pads on neighbouring slots clash unless apart in x
-proc pads_clear {mine others} {
-    foreach pad $mine {
-        lassign $pad x half
-        foreach other $others {
-            lassign $other other_x other_half
-            if {abs($x - $other_x) < $half + $other_half + 28} {return 0}
-        }
-    }
-    return 1
-}
-
-# Lines that hold one track across a whole row: the gate contact lines, and
-# the lowest slot where a net has a strip too short for a second one. On each,
-# a net's span, reaching its vertical, must stay clear of the other nets.
-proc block_lines {segments} {
-    global block
-    set low [dict create]
-    dict for {net list} $segments {
-        foreach segment $list {
-            lassign $segment r kind x y1 y2
-            if {$kind eq "slot" && $y2 - $y1 < 148 && ![dict get $block rows $r reach]} {
-                dict set low $r:$net 1
-            }
-        }
-    }
-    set lines [dict create]
-    dict for {net list} $segments {
-        foreach segment $list {
-            lassign $segment r kind x
-            if {$kind eq "slot" && ![dict exists $low $r:$net]} continue
-            dict lappend lines $r:$kind $net $x
-        }
-    }
-    return $lines
-}
-
-proc lines_clear {lines verticals net x} {
-    dict for {key pairs} $lines {
-        set spans [dict create]
-        foreach {owner px} $pairs {dict lappend spans $owner $px}
-        if {![dict exists $spans $net]} continue
-        set xs [lsort -integer [dict get $spans $net]]
-        set left [expr {min([lindex $xs 0] - 26, $x - 37)}]
-        set right [expr {max([lindex $xs end] + 26, $x + 37)}]
-        dict for {other other_xs} $spans {
-            if {$other eq $net} continue
-            set other_xs [lsort -integer $other_xs]
-            set other_left [expr {[lindex $other_xs 0] - 26}]
-            set other_right [expr {[lindex $other_xs end] + 26}]
-            if {[dict exists $verticals $other]} {
-                set other_x [lindex [dict get $verticals $other] 0]
-                set other_left [expr {min($other_left, $other_x - 37)}]
-                set other_right [expr {max($other_right, $other_x + 37)}]
-            }
-            if {![intervals_clear $left $right [list [list $other_left $other_right]]]} {return 0}
-        }
-    }
-    return 1
-}
-
-# The net that mirrors a net about the block's centre line, or itself
-proc mirror_net {net} {
-    set prefix [string range $net 0 [string last / $net]]
-    set leaf [string range $net [string length $prefix] end]
-    foreach {a b} {set_n reset_n dl dlb} {
-        if {$leaf eq $a} {return $prefix$b}
-        if {$leaf eq $b} {return $prefix$a}
-    }
-    if {[regexp {^(.*)_([ab])$} $leaf -> stem side]} {
-        return ${prefix}${stem}_[expr {$side eq "a" ? "b" : "a"}]
-    }
-    return $net
-}
-
-proc vertical_fits {net x low high verticals lines} {
-    global block_pins
-    dict for {other vertical} $verticals {
-        lassign $vertical other_x other_low other_high
-
-        # The data-line trunks keep two free tracks to any other signal
-        # pin's, whose nets switch while the split is still small. SAE's
-        # keeps one.
-        set apart 128
-        if {$net in $block_pins && $other in $block_pins && "vpwr" ni [list $net $other]
-                && "vgnd" ni [list $net $other]} {
-            if {($net in {dl dlb}) != ($other in {dl dlb})} {
-                set apart 384
-            } elseif {$net eq "sae" || $other eq "sae"} {
-                set apart 256
-            }
-        }
-        if {$low <= $other_high && $other_low <= $high && abs($x - $other_x) < $apart} {return 0}
-    }
-    return [lines_clear $lines $verticals $net $x]
-}
-
-# Depth first, each entry's candidates in order of preference. An entry is a
-# net, or a net and its mirror image at -x.
-proc place_verticals {order index verticals lines steps_name} {
-    upvar $steps_name steps
-    if {$index == [llength $order]} {return $verticals}
-    lassign [lindex $order $index] nets low high - candidates
-    foreach x $candidates {
-        if {[incr steps] > 200000} {return ""}
-        set trial $verticals
-        set ok 1
-        set sign 1
-        foreach net $nets {
-            set at [expr {$sign * $x}]
-            set sign -1
-            if {![vertical_fits $net $at $low $high $trial $lines]} {
-                set ok 0
-                break
-            }
-            dict set trial $net [list $at $low $high]
-        }
-        if {!$ok} continue
-        set result [place_verticals $order [expr {$index + 1}] $trial $lines steps]
-        if {$result ne ""} {return $result}
-    }
-    return ""
-}
-
-# Stacks the rows, picks a metal3 vertical for every net that has more than
-# one track or leaves the block, and assigns the slot tracks. Pins stay on
-# the metal4 trunk grid between low_x and high_x, and clear of the x
-# positions in forbidden. A row is {type items options}, with options
-#   dense 1        three slots in 1 um, via pads laid along the tracks
-#   rail SIDE      the supply strips on the gate line of that side
-#   reach N        N more slots over the row, the strips grown up to them
-proc block_route {rows pins forbidden grid low_x high_x} {
-    global block
-    set count [llength $rows]
-    set previous_type ""
-    set previous_top 0
-    set previous_top_pads 0
-    set segments [dict create]
-    set net_rows [dict create]
-    for {set r 0} {$r < $count} {incr r} {
-        lassign [lindex $rows $r] type items options
-        set placed [block_row_layout $type $items]
-        set rail [expr {[dict exists $options rail] ? [dict get $options rail] : ""}]
-        set reach [expr {[dict exists $options reach] ? [dict get $options reach] : 0}]
-        set left 1000000
-        set right -1000000
-        set height 0
-        foreach item $placed {
-            set left [expr {min($left, [dict get $item left])}]
-            set right [expr {max($right, [dict get $item right])}]
-            set height [expr {max($height, [dict get $item height])}]
-        }
-        set has_bottom [expr {$rail eq "bottom"}]
-        set has_top [expr {$rail eq "top" || $reach > 0}]
-        foreach item $placed {
-            foreach pad [dict get $item pads] {
-                if {[lindex $pad 4] eq "bottom"} {set has_bottom 1}
-                if {[lindex $pad 4] eq "top"} {
-                    if {$reach} {error "block row $r: a gate on top under slots"}
-                    set has_top 1
-                }
-            }
-        }
-        set shift [expr {-($left + $right) / 2}]
-        if {$r == 0} {
-            set bottom [expr {40 + ($has_bottom ? 96 : 0)}]
-        } else {
-            set gap [expr {64 + ($previous_top_pads ? 96 : 0) + ($has_bottom ? 96 : 0)}]
-            if {$type ne $previous_type} {set gap [expr {max($gap, 124)}]}
-            set bottom [expr {$previous_top + $gap}]
-        }
-        set previous_top [expr {$bottom + $height + 84 * $reach}]
-        set previous_type $type
-        set previous_top_pads $has_top
-        dict set block rows $r [dict create type $type bottom $bottom height $height \
-            dense [dict exists $options dense] rail $rail reach $reach \
-            left [expr {$left + $shift}] right [expr {$right + $shift}] shift $shift items $placed]
-
-        # Terminals
-        set seen {}
-        set bottom_line 1000000
-        set top_line -1000000
-        foreach item $placed {
-            foreach strip [dict get $item strips] {
-                lassign $strip x y1 y2 net
-                set x [expr {$x + $shift}]
-                if {$x in $seen} continue
-                lappend seen $x
-                if {$rail ne "" && $net in {vpwr vgnd}} {
-                    if {$rail eq "bottom"} {
-                        set bottom_line [expr {min($bottom_line, -64)}]
-                    } else {
-                        set top_line [expr {max($top_line, $height + 64)}]
-                    }
-                    dict lappend segments $net [list $r $rail $x]
-                } else {
-                    dict lappend segments $net [list $r slot $x $y1 $y2]
-                }
-                dict set net_rows $net $r 1
-            }
-            if {[dict get $item dummy] ne ""} continue
-            foreach pad [dict get $item pads] {
-                lassign $pad x1 y1 x2 y2 side net
-                set x [expr {($x1 + $x2) / 2 + $shift}]
-                if {$side eq "bottom"} {
-                    set bottom_line [expr {min($bottom_line, $y2 - 32)}]
-                } else {
-                    set top_line [expr {max($top_line, $y1 + 32)}]
-                }
-                dict lappend segments $net [list $r $side $x]
-                dict set net_rows $net $r 1
-            }
-        }
-        dict set block rows $r bottom_line $bottom_line
-        dict set block rows $r top_line $top_line
-    }
-    dict set block height [expr {$previous_top + ($previous_top_pads ? 96 : 0) + 100}]
-    set block_left [tcl::mathfunc::min {*}[lmap {r row} [dict get $block rows] {dict get $row left}]]
-    set block_right [tcl::mathfunc::max {*}[lmap {r row} [dict get $block rows] {dict get $row right}]]
-
-    # Candidates of each net on its own: near the median of its terminals,
-    # supplies towards the sides, pins on the trunk grid. Slot tracks in a
-    # dense row are closer than two via pads, so there the via2 keeps clear
-    # of other nets' strips or sits on one of its own.
-    set lines [block_lines $segments]
-    set order {}
-    dict for {net list} $segments {
-        set pin [expr {$net in $pins}]
-        set kinds [lsort -unique [lmap segment $list {lrange $segment 0 1}]]
-        if {!$pin && [llength $kinds] < 2} continue
-        set rows_of [lsort -integer [dict keys [dict get $net_rows $net]]]
-        set low [lindex $rows_of 0]
-        set high [expr {$pin ? $count : [lindex $rows_of end]}]
-        set xs [lsort -integer [lmap segment $list {lindex $segment 2}]]
-        set want [lindex $xs [expr {[llength $xs] / 2}]]
-        if {$net eq "vgnd"} {set want [expr {$block_left - 100}]}
-        if {$net eq "vpwr"} {set want [expr {$block_right + 100}]}
-        set strips {}
-        set dense_rows [lsort -unique [lmap segment $list {
-            if {[lindex $segment 1] ne "slot" || ![dict get $block rows [lindex $segment 0] dense]} continue
-            lindex $segment 0}]]
-        dict for {other other_list} $segments {
-            if {$other eq $net} continue
-            foreach segment $other_list {
-                lassign $segment r kind x
-                if {$kind eq "slot" && $r in $dense_rows} {lappend strips $x}
-            }
-        }
-        set candidates {}
-        if {$pin} {
-            for {set x [expr {$grid + 128 * (($low_x - $grid) / 128 + 1)}]} {$x <= $high_x} {incr x 128} {
-                lappend candidates $x
-            }
-        } else {
-            set candidates $xs
-            for {set x [expr {$want - 1600}]} {$x <= $want + 1600} {incr x 16} {lappend candidates $x}
-        }
-        set kept {}
-        foreach x [lsort -unique -integer $candidates] {
-            set ok 1
-            foreach strip_x $strips {
-                if {abs($x - $strip_x) < 97} {set ok 0; break}
-            }
-            if {$ok && [dict exists $forbidden $net]} {
-                foreach forbidden_x [dict get $forbidden $net] {
-                    if {abs($x - $forbidden_x) < 128} {set ok 0; break}
-                }
-            }
-            if {$ok && [lines_clear $lines {} $net $x]} {lappend kept $x}
-        }
-        set kept [lsort -command [list apply {{want a b} {
-            expr {abs($a - $want) - abs($b - $want)}}} $want] $kept]
-
-        # SAE sits between the latch pair's gate tracks, so it goes first;
-        # the amplifier's nodes next, the data lines, the DOUT latch's nodes,
-        # the other pins and last the supplies
-        if {$net eq "sae"} {
-            set rank 0
-        } elseif {[string match xsense/* $net] || $net in {set_n reset_n}} {
-            set rank 1
-        } elseif {$net in {dl dlb}} {
-            set rank 2
-        } elseif {!$pin} {
-            set rank 3
-        } else {
-            set rank [expr {$net in {vpwr vgnd} ? 5 : 4}]
-        }
-        lappend order [list $net $low $high $rank $kept]
-    }
-    # Mirror pairs share one entry, at x and -x
-    set entries [dict create]
-    foreach entry $order {dict set entries [lindex $entry 0] $entry}
-    set order {}
-    dict for {net entry} $entries {
-        set partner [mirror_net $net]
-        if {$partner ne $net && [dict exists $entries $partner]} {
-            if {[string compare $net $partner] > 0} continue
-            lassign $entry - low high rank candidates
-            lassign [dict get $entries $partner] - partner_low partner_high - partner_candidates
-            set both {}
-            foreach x $candidates {
-                if {-$x in $partner_candidates} {lappend both $x}
-            }
-            lappend order [list [list $net $partner] [expr {min($low, $partner_low)}] \
-                [expr {max($high, $partner_high)}] $rank $both]
-        } else {
-            lset entry 0 [list $net]
-            lappend order $entry
-        }
-    }
-    set order [lsort -command {apply {{a b} {
-        expr {[lindex $a 3] != [lindex $b 3] ? [lindex $a 3] - [lindex $b 3] :
-            [llength [lindex $a 4]] - [llength [lindex $b 4]]}}}} $order]
-    set steps 0
-    set verticals [place_verticals $order 0 [dict create] $lines steps]
-    if {$verticals eq ""} {
-        error "no verticals for the block after $steps steps"
-    }
-    dict set block verticals $verticals
-    dict set block segments $segments
-    dict set block pins $pins
-
-    # Slot tracks by left edge, the most constrained nets first, each on the
-    # slot nearest the rows it goes on to
-    for {set r 0} {$r < $count} {incr r} {
-        set row [dict get $block rows $r]
-        set height [dict get $row height]
-        set wanted {}
-        dict for {net list} $segments {
-            set xs {}
-            set low -1000000
-            set high 1000000
-            set upward 1
-            foreach segment $list {
-                lassign $segment sr kind x y1 y2
-                if {$sr < $r} {set upward 0}
-                if {$sr != $r || $kind ne "slot"} continue
-                lappend xs $x
-                set low [expr {max($low, $y1)}]
-                set high [expr {min($high, $y2)}]
-            }
-            if {![llength $xs]} continue
-            set half [expr {[dict get $row dense] ? 32 : 26}]
-            set pads [lmap x $xs {list $x $half}]
-            set xs [lsort -integer $xs]
-            set left [expr {[lindex $xs 0] - $half}]
-            set right [expr {[lindex $xs end] + $half}]
-            if {[dict exists $verticals $net]} {
-                set x [lindex [dict get $verticals $net] 0]
-                lappend pads [list $x 37]
-                set left [expr {min($left, $x - 37)}]
-                set right [expr {max($right, $x + 37)}]
-            }
-            lappend wanted [list $net $left $right $low $high $pads $upward]
-        }
-        set lines [dict create]
-        set line_pads [dict create]
-        set tracks [dict create]
-        set pitch [expr {[dict get $row dense] ? 70 : 84}]
-        set reach [dict get $row reach]
-        foreach entry [lsort -integer -index 4 [lsort -integer -index 1 $wanted]] {
-            lassign $entry net left right low high pads upward
-            set top [expr {$reach ? $height + 84 * $reach : $high + 4}]
-            set slots {}
-            for {set k 0} {32 + $pitch * $k + 32 <= $top} {incr k} {lappend slots $k}
-            if {$upward} {set slots [lreverse $slots]}
-            set placed 0
-            foreach k $slots {
-                set line_y [expr {32 + $pitch * $k}]
-                if {$line_y - 32 < $low} continue
-                if {![intervals_clear $left $right [expr {[dict exists $lines $k] ? [dict get $lines $k] : {}}]]} continue
-                set near {}
-                foreach other [list [expr {$k - 1}] [expr {$k + 1}]] {
-                    if {[dict exists $line_pads $other]} {lappend near {*}[dict get $line_pads $other]}
-                }
-                if {![pads_clear $pads $near]} continue
-                dict lappend lines $k [list $left $right]
-                dict lappend line_pads $k {*}$pads
-                dict set tracks $net $line_y
-                set placed 1
-                break
-            }
-            if {!$placed} {error "block row $r: no slot for $net"}
-        }
-        dict set block rows $r tracks $tracks
-    }
-}
-
-# The metal2 pad stands upright, so that two strips 0.44 um apart can each
-# take a via on one track; a dense row lays it along the track instead.
-proc via1_at {x y {along 0}} {
-    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    if {$along} {
-        rect metal2 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
-    } else {
-        rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    }
-}
-
-proc via2_at {x y} {
-    rect metal2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect metal3 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
-}
-
-# Pads on one track closer than the metal2 spacing leave a notch: fill it
-proc fill_notches {pads y} {
-    set sorted [lsort -integer -index 0 [lmap {x1 x2 half} $pads {list $x1 $x2 $half}]]
-    for {set i 1} {$i < [llength $sorted]} {incr i} {
-        lassign [lindex $sorted [expr {$i - 1}]] - left_x2 left_half
-        lassign [lindex $sorted $i] right_x1 - right_half
-        if {$right_x1 > $left_x2 && $right_x1 - $left_x2 < 28} {
-            set half [expr {min($left_half, $right_half)}]
-            rect metal2 $left_x2 [expr {$y - $half}] $right_x1 [expr {$y + $half}]
-        }
-    }
-}
-
-# Takes a track on to its net's metal3 vertical, if it has one, and fills the
-# notches between its via pads
-proc join_vertical {net line_y bx points_name pads_name} {
-    upvar $points_name points $pads_name pads verticals verticals vertical_ys vertical_ys
-    if {[dict exists $verticals $net]} {
-        set vx [lindex [dict get $verticals $net] 0]
-        lappend points $vx
-        via2_at [expr {$bx + $vx}] $line_y
-        lappend pads [expr {$bx + $vx - 37}] [expr {$bx + $vx + 37}] 28
-        dict lappend vertical_ys $net $line_y
-    }
-    fill_notches $pads $line_y
-}
-
-# Draws the block with its centre line at bx and its bottom at by, and
-# returns the pins as {x y net}.
-proc block_draw {bx by} {
-    global block cell_info
-    set verticals [dict get $block verticals]
-    set segments [dict get $block segments]
-    set vertical_ys [dict create]
-    dict for {r row} [dict get $block rows] {
-        set base [expr {$by + [dict get $row bottom]}]
-        set shift [expr {$bx + [dict get $row shift]}]
-        foreach item [dict get $row items] {
-            place [dict get $item cell] [expr {$shift + [dict get $item x]}] [expr {$base + [dict get $item y]}]
-
-            # Gate of a dummy strapped to its outer strip on metal1
-            set outer [dict get $item dummy]
-            if {$outer ne ""} {
-                set strips [dict get $item strips]
-                lassign [expr {$outer eq "left" ? [lindex $strips 0] : [lindex $strips end]}] sx sy1
-                lassign [lindex [dict get $item pads] 0] px1 py1 px2 py2
-                set sx [expr {$shift + $sx}]
-                rect metal1 [expr {$sx - 23}] [expr {$base + $py1}] [expr {$sx + 23}] [expr {$base + $sy1}]
-                rect metal1 [expr {min($sx - 23, $shift + $px1)}] [expr {$base + $py1}] \
-                    [expr {max($sx + 23, $shift + $px2)}] [expr {$base + $py2}]
-            }
-        }
-
-        # Slot tracks
-        set tracks [dict get $row tracks]
-        set along [dict get $row dense]
-        dict for {net list} $segments {
-            set points {}
-            foreach segment $list {
-                lassign $segment sr kind x
-                if {$sr == $r && $kind eq "slot"} {lappend points $x}
-            }
-            if {![llength $points]} continue
-            set line_y [expr {$base + [dict get $tracks $net]}]
-
-            # A strip in a row with reach grows up to its track
-            foreach segment $list {
-                lassign $segment sr kind x y1 y2
-                if {$sr != $r || $kind ne "slot" || $line_y + 32 <= $base + $y2 + 4} continue
-                rect metal1 [expr {$bx + $x - 23}] [expr {$base + $y2 - 12}] [expr {$bx + $x + 23}] [expr {$line_y + 32}]
-            }
-            set pads {}
-            foreach x $points {
-                via1_at [expr {$bx + $x}] $line_y $along
-                lappend pads [expr {$bx + $x - ($along ? 32 : 26)}] [expr {$bx + $x + ($along ? 32 : 26)}] \
-                    [expr {$along ? 26 : 32}]
-            }
-            join_vertical $net $line_y $bx points pads
-            set points [lsort -integer $points]
-            rect metal2 [expr {$bx + [lindex $points 0]}] [expr {$line_y - 14}] \
-                [expr {$bx + [lindex $points end]}] [expr {$line_y + 14}]
-        }
-
-        # Gate tracks, and the supply rail
-        foreach side {bottom top} {
-            set line_y [expr {$base + [dict get $row ${side}_line]}]
-            set spans {}
-            dict for {net list} $segments {
-                set points {}
-                foreach segment $list {
-                    lassign $segment sr kind x
-                    if {$sr == $r && $kind eq $side} {lappend points $x}
-                }
-                if {![llength $points]} continue
-                set pads {}
-                foreach item [dict get $row items] {
-                    if {[dict get $item dummy] ne ""} continue
-                    foreach pad [dict get $item pads] {
-                        lassign $pad px1 py1 px2 py2 pad_side pad_net
-                        if {$pad_side ne $side || $pad_net ne $net} continue
-                        set x [expr {$shift + ($px1 + $px2) / 2}]
-                        if {$side eq "bottom"} {
-                            rect metal1 [expr {$shift + $px1}] [expr {$line_y - 32}] [expr {$shift + $px2}] [expr {$base + $py2}]
-                        } else {
-                            rect metal1 [expr {$shift + $px1}] [expr {$base + $py1}] [expr {$shift + $px2}] [expr {$line_y + 32}]
-                        }
-                        via1_at $x $line_y
-                        lappend pads [expr {$x - 26}] [expr {$x + 26}] 32
-                    }
-                    if {[dict get $row rail] ne $side} continue
-                    foreach strip [dict get $item strips] {
-                        lassign $strip sx sy1 sy2 strip_net
-                        if {$strip_net ne $net} continue
-                        set sx [expr {$shift + $sx}]
-
-                        # Reaching 0.06 um into the strip, where a tap's metal begins
-                        if {$side eq "bottom"} {
-                            rect metal1 [expr {$sx - 23}] [expr {$line_y - 32}] [expr {$sx + 23}] [expr {$base + $sy1 + 12}]
-                        } else {
-                            rect metal1 [expr {$sx - 23}] [expr {$base + $sy2 - 12}] [expr {$sx + 23}] [expr {$line_y + 32}]
-                        }
-                        via1_at $sx $line_y
-                        lappend pads [expr {$sx - 26}] [expr {$sx + 26}] 32
-                    }
-                }
-                join_vertical $net $line_y $bx points pads
-                set points [lsort -integer $points]
-                set left [expr {$bx + [lindex $points 0]}]
-                set right [expr {$bx + [lindex $points end]}]
-                if {![intervals_clear [expr {$left - 26}] [expr {$right + 26}] $spans]} {
-                    error "block row $r: $net crosses another net on the $side gate line"
-                }
-                lappend spans [list [expr {$left - 26}] [expr {$right + 26}]]
-                rect metal2 $left [expr {$line_y - 14}] $right [expr {$line_y + 14}]
-            }
-        }
-    }
-
-    # One well over each run of PMOS rows, covering the devices' own wells
-    set run {}
-    set last [expr {[dict size [dict get $block rows]] - 1}]
-    dict for {r row} [dict get $block rows] {
-        if {[dict get $row type] eq "p"} {
-            set shift [dict get $row shift]
-            foreach item [dict get $row items] {
-                lassign [dict get $cell_info([dict get $item cell]) bbox] x1 y1 x2 y2
-                set x [expr {$shift + [dict get $item x]}]
-                set y [expr {[dict get $row bottom] + [dict get $item y]}]
-                lappend run [expr {$x + $x1 - 40}] [expr {$y + $y1 - 40}] [expr {$x + $x2 + 40}] [expr {$y + $y2 + 40}]
-            }
-        }
-        if {[llength $run] && ([dict get $row type] ne "p" || $r == $last)} {
-            set x1 [tcl::mathfunc::min {*}[lmap {a b c d} $run {set a}]]
-            set y1 [tcl::mathfunc::min {*}[lmap {a b c d} $run {set b}]]
-            set x2 [tcl::mathfunc::max {*}[lmap {a b c d} $run {set c}]]
-            set y2 [tcl::mathfunc::max {*}[lmap {a b c d} $run {set d}]]
-            rect nwell [expr {$bx + $x1}] [expr {$by + $y1}] [expr {$bx + $x2}] [expr {$by + $y2}]
-            set run {}
-        }
-    }
-
-    # Verticals, and a via3 for the trunk where a pin meets the top edge
-    set top [expr {$by + [dict get $block height]}]
-    set pins {}
-    dict for {net vertical} $verticals {
-        set x [expr {$bx + [lindex $vertical 0]}]
-        set ys [lsort -integer [dict get $vertical_ys $net]]
-        set y1 [lindex $ys 0]
-        set y2 [lindex $ys end]
-        if {$net in [dict get $block pins]} {
-            set y2 [expr {$top - 40}]
-            rect metal3 [expr {$x - 34}] [expr {$y2 - 40}] [expr {$x + 34}] [expr {$y2 + 40}]
-            rect via3 [expr {$x - 32}] [expr {$y2 - 32}] [expr {$x + 32}] [expr {$y2 + 32}]
-            lappend pins [list $x $y2 $net]
-        }
-
-        # 0.24 um2 of metal3 at least
-        if {$y2 - $y1 < 150} {set y2 [expr {$y1 + 150}]}
-        rect metal3 [expr {$x - 34}] [expr {$y1 - 34}] [expr {$x + 34}] [expr {$y2 + 34}]
-    }
-    return $pins
+proc label_port {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
 }
 
 if {[catch {
 
-# ROWS
-read_subckts $top_file
-foreach file $leaf_files {read_subckts $file}
-set devices [dict create]
-set top_map [dict create]
-foreach port $ports(col_slice) {dict set top_map $port $port}
-flatten col_slice "" $top_map
-
+file delete -force $out_dir/cells
 file mkdir $out_dir/cells
 addpath $out_dir/cells
-set flipped [dict create]
-set rows {}
-
-# Precharge, one column per array column
-set items {}
-foreach column {0 1 2 3} {
-    lappend items [list at [expr {$column * $column_pitch + 60}]] tap \
-        xprecharge$column/xp1 xprecharge$column/xp3 xprecharge$column/xp2
-}
-lappend rows [list p fixed $items]
-
-# Mux pass gates, one pair per array column
-foreach type {p n} {
-    set items {}
-    foreach column {0 1 2 3} {
-        lappend items [list at [expr {$column * $column_pitch + 60}]]
-        if {$column == 0} {lappend items tap}
-        lappend items xmux/x${type}t$column xmux/x${type}c$column
-    }
-    lappend rows [list $type fixed [lappend items tap]]
-}
-
-# Mux decode
-foreach type {n p} {
-    set items [list tap xmux/x${type}s]
-    foreach column {0 1 2 3} {
-        foreach device {a b i} {lappend items xmux/x$type$device$column}
-    }
-    lappend rows [list $type free [lappend items tap]]
-}
-
-# Write driver and data-line precharge
-lappend rows [list p free {tap xwrite/xp1 xsense/xpd1 xsense/xpd2 xsense/xpd3 tap}]
-lappend rows [list n free {tap xwrite/xn1 xwrite/xn2 xwrite/xn3 xwrite/xn4 xwrite/xn5 tap}]
-
-# BLOCK ROWS
-# Bottom to top. The amplifier's halves mirror each other about the centre
-# line, with A and B exchanged, and the input pair is in ABBA BAAB with a
-# dummy at each end. In the latch rows every gate net keeps its place from
-# row to row, so that one vertical reaches all its gates. The 206 gaps are
-# one device pitch (1.03 um).
-set fingers [lsort -dictionary [dict keys [dict filter $devices key xsense/xin*]]]
-if {[llength $fingers] != 8} {error "expected eight input fingers"}
-set input_row [list [list dummy [lindex $fingers 0] xsense/drain_a left] abut]
-foreach finger $fingers flip {0 1 0 1 0 1 0 1} joint {abut abut abut {} abut abut abut abut} {
-    lappend input_row [list dev $finger input $flip]
-    if {$joint ne ""} {lappend input_row $joint}
-}
-lappend input_row [list dummy [lindex $fingers end] xsense/drain_b right]
-
-set block_rows [list \
-    [list n {tap {dev xsense/xnt bottom 0} tap}] \
-    [list n $input_row {dense 1}] \
-    [list p {tap {dev xsense/xpr3 top 1} abut {dev xsense/xpe2 top 0} abut {dev xsense/xpr4 top 0} tap} \
-        {rail bottom}] \
-    [list n {{dev xsense/xnl1 bottom 1} {dev xsense/xnl2 bottom 0}}] \
-    [list n {tap {dev xsense/xnm2 bottom 0} {dev xsense/xnm1 bottom 1} tap} {rail top}] \
-    [list p {tap {dev xsense/xpm2 bottom 1} {dev xsense/xpl1 bottom 1}
-        {dev xsense/xpr1 bottom 1} abut {dev xsense/xpe1 bottom 0} abut {dev xsense/xpr2 bottom 0}
-        {dev xsense/xpl2 bottom 0} {dev xsense/xpm1 bottom 0} tap} {reach 1}] \
-    [list p {{dev xsense/xpo2 bottom 1} {dev xlatch/xpdr3 bottom 1} {dev xlatch/xpnr3 bottom 1}
-        {dev xlatch/xpnr1 bottom 0} {dev xlatch/xpdr1 bottom 0} tap {dev xlatch/xpds2 bottom 1}
-        {dev xlatch/xpns2 bottom 1} {dev xlatch/xpns4 bottom 0} {dev xlatch/xpds4 bottom 0}
-        {dev xsense/xpo1 bottom 0}} {reach 8}] \
-    [list n {{dev xsense/xno2 bottom 1} {dev xlatch/xndr3 bottom 1} {dev xlatch/xnnr3 bottom 0}
-        {dev xlatch/xnnr1 bottom 1} {dev xlatch/xndr1 bottom 0} tap {dev xlatch/xnds2 bottom 1}
-        {dev xlatch/xnns2 bottom 0} {dev xlatch/xnns4 bottom 1} {dev xlatch/xnds4 bottom 0}
-        {dev xsense/xno1 bottom 0}} {reach 8}] \
-    [list n {{dev xlatch/xne4 bottom 0} {dev xlatch/xne2 bottom 0} tap {dev xlatch/xne1 bottom 1}
-        {dev xlatch/xne3 bottom 1}} {reach 4}] \
-    [list n {{gap 206} {dev xlatch/xn2 bottom 0} {dev xlatch/xn1 bottom 0} {dev xlatch/xng2 bottom 0}
-        {dev xlatch/xnf4 bottom 0} {gap 206} {dev xlatch/xnf2 bottom 0} {dev xlatch/xns1 bottom 0} tap
-        {dev xlatch/xns2 bottom 0} {dev xlatch/xnf1 bottom 0} {gap 206} {dev xlatch/xnf3 bottom 0}
-        {dev xlatch/xng4 bottom 0} {dev xlatch/xn3 bottom 0} {dev xlatch/xn4 bottom 0}
-        {dev xlatch/xnso bottom 0}} {reach 8}] \
-    [list p {{gap 206} {dev xlatch/xp4 bottom 0} {dev xlatch/xp3 bottom 0} {dev xlatch/xpg2 bottom 0}
-        {gap 618} {dev xlatch/xps1 bottom 0} tap {dev xlatch/xps2 bottom 0} {gap 618}
-        {dev xlatch/xpg4 bottom 0} {dev xlatch/xp1 bottom 0} {dev xlatch/xp2 bottom 0}
-        {dev xlatch/xpso bottom 0}} {reach 8}]]
-
-# Nets that leave the block become pins on its top edge
-set block_placed [dict create]
-set block [dict create]
-set inside [dict create]
-set outside [dict create]
-dict for {name device} $devices {
-    set in_block [expr {([string match xsense/* $name] && $name ni {xsense/xpd1 xsense/xpd2 xsense/xpd3})
-        || [string match xlatch/* $name]}]
-    foreach net [dict get $device nets] {
-        dict set [expr {$in_block ? "inside" : "outside"}] $net 1
-    }
-}
-set block_pins {}
-foreach net [dict keys $inside] {
-    if {[dict exists $outside $net] || $net in $ports(col_slice)} {lappend block_pins $net}
-}
-
-# The block's centre line sits on the trunk grid, so that SAE can run up it,
-# one pitch left of the slice's centre, where the data-line pins find room
-# between the bitline trunks. Pins of nets that reach the precharge and
-# pass-gate rows stay clear of those trunks.
-set block_x [expr {40 + $trunk_pitch * ($slice_width / 2 / $trunk_pitch - 1)}]
-set forbidden [dict create]
-set bitline_xs [lmap x [dict values $pinned] {expr {$x - $block_x}}]
-foreach row [lrange $rows 0 2] {
-    foreach item [lindex $row 2] {
-        if {![dict exists $devices $item]} continue
-        foreach net [dict get $devices $item nets] {
-            if {$net in $block_pins} {dict set forbidden $net $bitline_xs}
-        }
-    }
-}
-foreach net {vpwr vgnd} {dict set forbidden $net $bitline_xs}
-block_route $block_rows $block_pins $forbidden [expr {(40 - $block_x) % $trunk_pitch}] \
-    [expr {40 - $block_x}] [expr {$slice_width - 40 - $block_x}]
-
-# Every device placed once
-set used [dict keys $block_placed]
-foreach row $rows {
-    foreach item [lindex $row 2] {
-        if {[dict exists $devices $item]} {lappend used $item}
-    }
-}
-if {[llength $used] != [dict size $devices] || [llength [lsort -unique $used]] != [llength $used]} {
-    error "rows hold [llength $used] devices, netlist [dict size $devices]"
-}
-
-set row_count [llength $rows]
-set net_rows [dict create]
-set net_cost_of [dict create]
-for {set row 0} {$row < $row_count} {incr row} {
-    lassign [lindex $rows $row] row_type($row) row_order($row) row_items($row)
-    set position($row) $row
-    set row_nets($row) [dict create]
-    layout_row $row
-    apply_row $row
-}
-
-# The block's pins count as one more row under the others
-set position(block) $row_count
-dict for {net vertical} [dict get $block verticals] {
-    if {$net in $block_pins} {dict set net_rows $net block [list [expr {$block_x + [lindex $vertical 0]}]]}
-}
-dict for {net -} $net_rows {dict set net_cost_of $net [net_cost $net]}
-
-# PLACEMENT SEARCH
-# Greedy swaps within and between the free rows of each type, and flips of
-# drain and source, while the estimated wire gets shorter.
-set free_rows {}
-for {set row 0} {$row < $row_count} {incr row} {
-    if {$row_order($row) eq "free"} {lappend free_rows $row}
-}
-for {set pass 0} {$pass < 6} {incr pass} {
-    set gain 0
-    foreach row $free_rows {
-        foreach name [lrange $row_items($row) 1 end-1] {
-            if {[dict exists $flipped $name]} {dict unset flipped $name} else {dict set flipped $name 1}
-            set delta [try_rows [list $row]]
-            if {$delta < 0} {
-                set gain [expr {$gain - $delta}]
-            } else {
-                if {[dict exists $flipped $name]} {dict unset flipped $name} else {dict set flipped $name 1}
-                try_rows [list $row]
-            }
-        }
-    }
-    foreach first $free_rows {
-        foreach second $free_rows {
-            if {$second < $first || $row_type($first) ne $row_type($second)} continue
-            set count_first [expr {[llength $row_items($first)] - 1}]
-            set count_second [expr {[llength $row_items($second)] - 1}]
-            for {set i 1} {$i < $count_first} {incr i} {
-                for {set j 1} {$j < $count_second} {incr j} {
-                    if {$first == $second && $j <= $i} continue
-                    set delta [swap_items $first $i $second $j]
-                    if {$delta < 0} {
-                        set gain [expr {$gain - $delta}]
-                    } else {
-                        swap_items $first $i $second $j
-                    }
-                }
-            }
-        }
-    }
-    # Row order below the precharge and pass-gate rows
-    for {set first 3} {$first < $row_count} {incr first} {
-        for {set second [expr {$first + 1}]} {$second < $row_count} {incr second} {
-            set delta [swap_positions $first $second]
-            if {$delta < 0} {
-                set gain [expr {$gain - $delta}]
-            } else {
-                swap_positions $first $second
-            }
-        }
-    }
-    puts "placement pass $pass: [expr {$gain / 200.0}] um shorter"
-    if {$gain == 0} break
-}
-
-set placed_rows {}
-foreach row [lsort -command {apply {{a b} {
-        global position
-        expr {$position($a) - $position($b)}}}} [lsearch -all -inline -not [array names position] block]] {
-    lappend placed_rows [list $row_type($row) $row_placed($row)]
-}
-
-# CHANNEL NETS
-# Each row routes down into the channel below it: metal2 stubs, one metal3
-# track per net, and metal4 trunks between channels.
-set channel_nets {}
-set net_channels [dict create]
-set net_xs [dict create]
-for {set row 0} {$row < $row_count} {incr row} {
-    set nets [dict create]
-    foreach item [lindex $placed_rows $row 1] {
-        foreach slot [dict get $item slots] {
-            lassign $slot x - net
-            dict lappend nets $net $x
-            dict lappend net_xs $net $x
-            if {![dict exists $net_channels $net] || [lindex [dict get $net_channels $net] end] != $row} {
-                dict lappend net_channels $net $row
-            }
-        }
-    }
-    lappend channel_nets $nets
-}
-
-# The block's pins take metal4 trunks of their own, down to its top edge
-foreach net $block_pins {
-    if {![dict exists $net_channels $net]} continue
-    set x [expr {$block_x + [lindex [dict get $block verticals $net] 0]}]
-    dict lappend net_xs $net $x
-    dict lappend net_channels $net $row_count
-    dict set pinned $net $x
-}
-
-set trunk_x [dict create]
-set trunk_span [dict create]
-dict for {net channels} $net_channels {
-    set first [lindex $channels 0]
-    if {[lsearch $top_edge_nets $net] >= 0} {set first -1}
-    if {$first != [lindex $channels end]} {
-        dict set trunk_span $net [list $first [lindex $channels end]]
-    }
-}
-
-# Longest trunks first, each near its pins. A trunk beside another one over
-# the same rows costs as much as 4 um of extra track, to keep long parallel
-# metal4 apart.
-set slot_count [expr {($slice_width - 2 * 40) / $trunk_pitch + 1}]
-set taken [dict create]
-set pinned_span [dict create]
-dict for {net x} $pinned {
-    set span [dict get $trunk_span $net]
-    dict for {other other_x} $trunk_x {
-        lassign [dict get $pinned_span $other] first last
-        if {abs($x - $other_x) < $trunk_pitch && [lindex $span 0] <= $last && $first <= [lindex $span 1]} {
-            error "trunks of $net and $other overlap"
-        }
-    }
-    dict set pinned_span $net $span
-    for {set slot 0} {$slot < $slot_count} {incr slot} {
-        if {abs(40 + $slot * $trunk_pitch - $x) < $trunk_pitch} {dict lappend taken $slot $span}
-    }
-    dict set trunk_x $net $x
-    dict unset trunk_span $net
-}
-set order [lsort -integer -decreasing -index 1 [lmap {net span} $trunk_span {
-    list $net [expr {[lindex $span 1] - [lindex $span 0]}]}]]
-foreach entry $order {
-    set net [lindex $entry 0]
-    lassign [dict get $trunk_span $net] first last
-    set xs [lsort -integer [dict get $net_xs $net]]
-    set want [lindex $xs [expr {[llength $xs] / 2}]]
-    set best -1
-    for {set slot 0} {$slot < $slot_count} {incr slot} {
-        if {[slot_overlaps $slot $first $last]} continue
-        set x [expr {40 + $slot * $trunk_pitch}]
-        set cost [expr {abs($x - $want) + 800 * ([slot_overlaps [expr {$slot - 1}] $first $last] \
-            + [slot_overlaps [expr {$slot + 1}] $first $last])}]
-        if {$best < 0 || $cost < $best_cost} {
-            set best $slot
-            set best_x $x
-            set best_cost $cost
-        }
-    }
-    if {$best < 0} {error "no metal4 slot left for $net"}
-    dict lappend taken $best [list $first $last]
-    dict set trunk_x $net $best_x
-}
-
-# Left-edge track assignment
-set channel_tracks {}
-for {set row 0} {$row < $row_count} {incr row} {
-    set intervals {}
-    dict for {net xs} [lindex $channel_nets $row] {
-        if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
-        set xs [lsort -integer $xs]
-        set left [expr {[lindex $xs 0] - 38}]
-        set right [expr {max([lindex $xs end] + 38, $left + 144)}]
-        lappend intervals [list $net $left $right]
-    }
-    set ends {}
-    set tracks [dict create]
-    foreach interval [lsort -integer -index 1 $intervals] {
-        lassign $interval net left right
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 60 > $left} {incr track}
-        if {$track == [llength $ends]} {lappend ends $right} else {lset ends $track $right}
-        dict set tracks $net [list $track $left $right]
-    }
-
-    # Tracks with the most stubs go nearest the row
-    set weights [lrepeat [llength $ends] 0]
-    dict for {net track} $tracks {
-        set index [lindex $track 0]
-        lset weights $index [expr {[lindex $weights $index] + [llength [dict get [lindex $channel_nets $row] $net]]}]
-    }
-    set ranking [lsort -integer -decreasing -indices $weights]
-    dict for {net track} $tracks {
-        dict set tracks $net [lreplace $track 0 0 [lsearch -exact $ranking [lindex $track 0]]]
-    }
-    lappend channel_tracks [list [llength $ends] $tracks]
-}
-
-# DRAWING
 load col_slice -silent
-set stub_tops [dict create]
-set trunk_ys [dict create]
-set net_track [dict create]
 
-set y 0
-set row_bottoms {}
-set row_tops {}
-for {set row 0} {$row < $row_count} {incr row} {
-    lassign [lindex $placed_rows $row] type items
-    set height 0
-    foreach item $items {
-        lassign [dict get $cell_info([dict get $item cell]) bbox] - y1 - y2
-        set height [expr {max($height, $y2 - $y1)}]
-    }
-    set top $y
-    set bottom [expr {$top - $height}]
-    lappend row_tops $top
-    lappend row_bottoms $bottom
-    set x_min 1000000
-    set x_max -1000000
-    foreach item $items {
-        set cell [dict get $item cell]
-        set info $cell_info($cell)
-        lassign [dict get $info bbox] x1 y1 x2 y2
-        set origin_y [expr {[dict get $item kind] eq "tap" ? $bottom + 80 : $bottom - $y1}]
-        set origin_x [dict get $item x]
-        place $cell $origin_x $origin_y
-        set x_min [expr {min($x_min, $origin_x + $x1)}]
-        set x_max [expr {max($x_max, $origin_x + $x2)}]
-        if {[dict get $item kind] eq "device"} {
-            lassign [dict get $info terminals gate] gate_x1 - - gate_y2
-            set gate_top [expr {$origin_y + $gate_y2 + 6}]
-        }
-        foreach slot [dict get $item slots] {
-            lassign $slot x slot_y net
-            if {$slot_y eq "gate"} {
-                # Gate contact carried sideways on metal1 to its own slot
-                set via_y [expr {$gate_top - 26}]
-                rect metal1 [expr {$origin_x + $gate_x1 - 12}] [expr {$gate_top - 52}] [expr {$x + 32}] $gate_top
-                rect metal2 [expr {$x - 26}] [expr {$via_y - 32}] [expr {$x + 26}] [expr {$via_y + 32}]
-            } else {
-                set via_y [expr {$origin_y + $slot_y}]
-                rect metal1 [expr {$x - 26}] [expr {$via_y - 32}] [expr {$x + 26}] [expr {$via_y + 32}]
-                rect metal2 [expr {$x - 26}] [expr {$via_y - 32}] [expr {$x + 26}] [expr {$via_y + 32}]
-            }
-            rect via1 [expr {$x - 26}] [expr {$via_y - 26}] [expr {$x + 26}] [expr {$via_y + 26}]
-            dict lappend stub_tops $row:$net [list $x $via_y]
-        }
-    }
-    if {$x_max > $slice_width - 60} {error "row $row reaches [expr {$x_max / 200.0}] um"}
+# COLUMNS
+# x runs from 0 to 20 um and y down from 0 at the top edge, where the
+# bitlines enter. COL_N0 and COL_N1 run over the precharge row, the other
+# two and PRE_N over the mux, so that the VPWR rail between the rows can
+# reach metal4.
+set column_bus {-1.0 -1.62 -3.15 -3.77}
 
-    # Channel
-    lassign [lindex $channel_tracks $row] track_count tracks
-    set first_track [expr {$bottom - 94}]
-    if {$row == $row_count - 1} {
-        set block_y [expr {$first_track - ($track_count - 1) * $track_pitch - 34 - 100 - [dict get $block height]}]
-    }
-    dict for {net track} $tracks {
-        lassign $track index left right
-        set track_y [expr {$first_track - $index * $track_pitch}]
-        rect metal3 $left [expr {$track_y - 34}] $right [expr {$track_y + 34}]
-        foreach stub [dict get $stub_tops $row:$net] {
-            lassign $stub x via_y
-            rect metal2 [expr {$x - 14}] $track_y [expr {$x + 14}] $via_y
-            rect metal2 [expr {$x - 28}] [expr {$track_y - 37}] [expr {$x + 28}] [expr {$track_y + 37}]
-            rect via2 [expr {$x - 28}] [expr {$track_y - 28}] [expr {$x + 28}] [expr {$track_y + 28}]
-        }
-        if {[dict exists $trunk_x $net]} {
-            set x [dict get $trunk_x $net]
-            rect via3 [expr {$x - 32}] [expr {$track_y - 32}] [expr {$x + 32}] [expr {$track_y + 32}]
-            dict lappend trunk_ys $net $track_y
-        }
-        dict set net_track $net [list $left $track_y]
-    }
-    set y [expr {$first_track - ($track_count - 1) * $track_pitch - 34 - 60}]
-}
-# A pin with no trunk is a port of the block alone, labelled on a metal4 pad
-set block_ports [dict create]
-foreach pin [block_draw $block_x $block_y] {
-    lassign $pin x y net
-    if {[dict exists $trunk_x $net]} {
-        dict lappend trunk_ys $net $y
-    } else {
-        rect metal4 [expr {$x - 34}] [expr {$y - 80}] [expr {$x + 34}] [expr {$y + 80}]
-        dict set block_ports $net [list $x $y]
-    }
-}
-set slice_bottom [expr {$block_y - 60}]
-set slice_top [expr {[lindex $row_tops 0] + 100}]
+# Data-line band on metal2, from the top: VGND, DLB, VGND, DL, VGND. The
+# lines are 0.14 um wide, 0.6 um from the middle shield and 0.9 um from the
+# outer ones. The top shield is also the VGND rail of the mux NMOS.
+set y_dlb -9.92
+set y_dl -11.4
+set shields {-8.8 -10.66 -12.44}
 
-# Wells, joined across the channel where two PMOS rows meet
-for {set row 0} {$row < $row_count} {incr row} {
-    if {[lindex $placed_rows $row 0] ne "p"} continue
-    set x1 1000000
-    set x2 -1000000
-    foreach item [lindex $placed_rows $row 1] {
-        set info $cell_info([dict get $item cell])
-        lassign [dict get $info bbox] b1 - b2
-        set x1 [expr {min($x1, [dict get $item x] + $b1 - 40)}]
-        set x2 [expr {max($x2, [dict get $item x] + $b2 + 40)}]
+# Each column is mirrored about its own centre line, BL on the left and BLB
+# on the right. The pass devices are joined PMOS to NMOS in li, so that DL
+# reaches metal only below the mux.
+foreach column {0 1 2 3} {
+    set x0 [expr {5 * $column}]
+    set bl [expr {$x0 + 1.25}]
+    set blb [expr {$x0 + 3.75}]
+    set dl [expr {$x0 + 0.81}]
+    set dlb [expr {$x0 + 4.19}]
+    set left [expr {$x0 + 1.03}]
+    set middle [expr {$x0 + 2.5}]
+    set right [expr {$x0 + 3.97}]
+
+    # Precharge
+    device precharge:XP1 $left -1.6 top
+    device precharge:XP3 $middle -1.6 top
+    device precharge:XP2 $right -1.6 top
+    hwire locali -1.28 [expr {$left - 0.165}] [expr {$right + 0.165}] 0.17
+    stack [expr {$x0 + 1.75}] -1.28 2
+    vwire metal2 [expr {$x0 + 1.75}] -1.28 -0.35
+    via2 [expr {$x0 + 1.75}] -0.35
+    hwire metal3 -0.35 [expr {$x0 + 0.4}] [expr {$x0 + 4.6}] 0.3
+    hwire metal1 -1.8 [expr {$bl - 0.115}] [expr {$x0 + 2.395}] 0.17
+    hwire metal1 -1.8 [expr {$x0 + 2.605}] [expr {$blb + 0.115}] 0.17
+    via1 $bl -1.8
+    via1 $blb -1.8
+    vwire metal1 $dl -2.5 -2.1 0.23
+    vwire metal1 $dlb -2.5 -2.1 0.23
+
+    # Mux, PMOS
+    device mux:XPT $left -3.3 top
+    device mux:XPI $middle -3.3 top
+    device mux:XPC $right -3.3 top
+    hwire locali -2.98 [expr {$left - 0.165}] [expr {$right + 0.165}] 0.17
+    vwire metal1 [expr {$x0 + 2.28}] -3.3 -2.5 0.23
+    stack $bl -4.05 2
+    stack $blb -4.05 2
+
+    # Mux, NMOS
+    device mux:XNT $left -8.5 bottom
+    device mux:XNI $middle -5.5 top
+    device mux:XNC $right -8.5 bottom
+    foreach x [list $dl $bl $blb $dlb] {
+        vwire locali $x -5.5 -4.8 0.17
     }
-    set y1 [expr {[lindex $row_bottoms $row] - 10}]
-    set y2 [expr {[lindex $row_tops $row] + 10}]
-    if {$row + 1 < $row_count && [lindex $placed_rows [expr {$row + 1}] 0] eq "p"} {
-        set y1 [lindex $row_tops [expr {$row + 1}]]
-    }
-    rect nwell $x1 $y1 $x2 $y2
+    hwire locali -8.775 [expr {$left - 0.165}] [expr {$right + 0.165}] 0.17
+    vwire locali [expr {$x0 + 2.72}] -8.7 -6.36 0.17
+    vwire metal1 [expr {$x0 + 2.72}] -5.5 -4.56 0.23
+    vwire metal1 [expr {$x0 + 2.28}] -8.8 -6.34 0.23
+    via1 [expr {$x0 + 2.28}] -8.8
+
+    # COL_N riser, NMOS inverter gate to bus
+    set riser [expr {$x0 + 3.25}]
+    hwire locali -5.225 [expr {$middle - 0.165}] [expr {$riser + 0.085}] 0.17
+    stack $riser -5.225 2
+    stack $riser -2.98 2
+    set bus [lindex $column_bus $column]
+    vwire metal2 $riser -5.225 [expr {max($bus, -2.98)}]
+    via2 $riser $bus
+
+    # Bitlines and data-line stubs
+    vwire metal2 $bl -4.05 0 0.2
+    vwire metal2 $blb -4.05 0 0.2
+    mcon $dl -8.35
+    mcon $dlb -8.35
+    vwire metal1 $dl $y_dl -8.35
+    vwire metal1 $dlb $y_dlb -8.35
+    via1 $dl $y_dl
+    via1 $dlb $y_dlb
 }
 
-# Trunks
-dict for {net x} $trunk_x {
-    set ys [lsort -integer [dict get $trunk_ys $net]]
-    set y2 [expr {[lindex $ys end] + 34}]
-    if {[lsearch $top_edge_nets $net] >= 0} {set y2 $slice_top}
-    rect metal4 [expr {$x - 34}] [expr {[lindex $ys 0] - 34}] [expr {$x + 34}] $y2
+# COLUMN SELECT AND PRECHARGE BUSES
+foreach bus $column_bus {
+    hwire metal3 $bus 0 20 0.3
 }
+hwire metal3 -4.39 0 20 0.3
+
+# DATA-LINE PRECHARGE
+# At the column boundaries, between one column's DLB and the next one's DL
+device sense:XPD1 5 -3.3 top
+device sense:XPD3 10 -3.3 top
+device sense:XPD2 15 -3.3 top
+hwire locali -2.98 4.835 5.435 0.17
+hwire locali -2.98 14.565 15.165 0.17
+foreach x {5.35 10 14.65} {
+    stack $x -2.98 2
+    vwire metal2 $x -2.98 -4.39
+    via2 $x -4.39
+}
+foreach x {4.78 15.22} {
+    mcon $x -3.55
+    vwire metal1 $x -3.55 -2.5 0.23
+}
+hwire locali -3.55 5.135 5.895 0.17
+hwire locali -3.5 9.105 9.865 0.17
+hwire locali -3.5 10.135 10.895 0.17
+hwire locali -3.55 14.105 14.865 0.17
+
+# COLUMN RAILS
+hwire metal1 -2.5 0 20 0.3
+hwire metal2 -8.8 0 20 0.3
+foreach x {5 10 15} {
+    tap n $x -2.5
+    tap p $x -8.8
+    via1 $x -8.8
+}
+rect nwell 0 -5.11 20 -1.0
+
+# DATA-LINE BAND
+# The mux stubs of DL and the finger stubs of DLB each cross the other line,
+# so both lines see the same crossings.
+hwire metal2 $y_dlb 4.19 19.19
+hwire metal2 $y_dl 0.81 15.81
+foreach y [lrange $shields 1 end] {
+    hwire metal2 $y 0 20
+}
+foreach x {0.3 19.7} {
+    vwire metal2 $x [lindex $shields end] [lindex $shields 0]
+}
+
+# INPUT PAIR
+# ABBA BAAB, A on DL and B on DLB, with a dummy at each end. The left four
+# have their drain on the left strip, the right four are mirrored. The rows
+# of the sense amplifier below are stacked from the sizes in the table.
+set pitch 1.4
+set fingers {dummy A B B A B A A B dummy}
+set y_fingers -12.9
+set finger_bottom [expr {$y_fingers - [width sense:XIN]}]
+set drain_a_y [expr {$y_fingers - 0.25}]
+set drain_b_y [expr {$y_fingers - 0.75}]
+set y_tail [expr {$finger_bottom - 0.3}]
+set rail_sense [expr {$y_tail - 0.5}]
+set reach [offset sense:XIN]
+for {set k 0} {$k < 10} {incr k} {
+    set x [expr {10 + ($k - 4.5) * $pitch}]
+    set side [lindex $fingers $k]
+    device sense:XIN $x $y_fingers top
+    set pad [pad_y sense:XIN $y_fingers top]
+    if {$side eq "dummy"} {
+        # Gate, drain and source on VGND, so that LVS drops it
+        set strip [expr {$x - $reach}]
+        vwire locali $strip [expr {$y_fingers + 0.02}] [expr {$pad + 0.085}] 0.17
+        hwire locali $pad [expr {$strip - 0.085}] $x 0.17
+        hwire metal1 [expr {$y_fingers - 0.5}] [expr {$strip - 0.115}] [expr {$x + $reach + 0.115}] 0.32
+        via1 $x [expr {$y_fingers - 0.5}]
+        vwire metal2 $x $rail_sense [lindex $shields end]
+        continue
+    }
+
+    # Gate stub to the data line. The centre pair steps inwards, clear of the
+    # mux stub of DL in column 2.
+    set stub $x
+    if {$k == 4} {set stub [expr {$x + 0.4}]}
+    if {$k == 5} {set stub [expr {$x - 0.4}]}
+    hwire locali $pad [expr {min($stub, $x) - 0.085}] [expr {max($stub, $x) + 0.085}] 0.17
+    vwire locali $stub [expr {$pad - 0.085}] [expr {$y_fingers + 0.685}] 0.17
+    mcon $stub [expr {$y_fingers + 0.6}]
+    set track [expr {$side eq "A" ? $y_dl : $y_dlb}]
+    vwire metal1 $stub [expr {$y_fingers + 0.6}] $track
+    via1 $stub $track
+
+    # Drain outer, tail inner
+    set outer [expr {$k < 5 ? $x - $reach : $x + $reach}]
+    set inner [expr {$k < 5 ? $x + $reach : $x - $reach}]
+    via1 $outer [expr {$side eq "A" ? $drain_a_y : $drain_b_y}]
+    vwire metal1 $inner $y_tail $finger_bottom 0.23
+}
+set first_drain [expr {10 - 3.5 * $pitch - $reach}]
+set last_drain [expr {10 + 3.5 * $pitch + $reach}]
+hwire metal2 $drain_a_y $first_drain [expr {10 + 2.5 * $pitch + $reach}] 0.2
+hwire metal2 $drain_b_y [expr {10 - 2.5 * $pitch - $reach}] $last_drain 0.2
+
+# drain_a has the bottom shield of the band above it; a VGND line below
+# drain_b at the same spacing keeps the two drains equal.
+set drain_gap [expr {[lindex $shields end] - 0.07 - $drain_a_y - 0.1}]
+hwire metal2 [expr {$drain_b_y - 0.1 - $drain_gap - 0.07}] [expr {10 - 4.5 * $pitch}] [expr {10 + 4.5 * $pitch}]
+hwire metal1 $y_tail [expr {10 - 3.5 * $pitch + $reach - 0.115}] [expr {10 + 3.5 * $pitch - $reach + 0.115}] 0.2
+
+# LATCH NMOS AND TAIL
+# The tail is two fingers about the centre line on one tail strip.
+set latch_height [tcl::mathfunc::max [width sense:XNL1] [expr {[width sense:XNT] / 2}] [width sense:XNM1]]
+set y_latch_n [expr {$rail_sense - 0.45 - $latch_height}]
+set latch_reach [offset sense:XNL1]
+set tail_reach [offset sense:XNT]
+set xnl1 [expr {$first_drain + $latch_reach}]
+set xnl2 [expr {$last_drain - $latch_reach}]
+device sense:XNM1 6.8 $y_latch_n bottom
+device sense:XNL1 $xnl1 $y_latch_n bottom
+pair sense:XNT 10 $y_latch_n bottom
+device sense:XNL2 $xnl2 $y_latch_n bottom
+device sense:XNM2 13.2 $y_latch_n bottom
+set tail_top [expr {$y_latch_n + [width sense:XNT] / 2}]
+vwire metal1 10 $tail_top $y_tail 0.23
+foreach x [list [expr {10 - 2 * $tail_reach}] [expr {10 + 2 * $tail_reach}]] {
+    vwire metal1 $x $tail_top $rail_sense 0.23
+    via1 $x $rail_sense
+}
+foreach x [list [expr {6.8 - [offset sense:XNM1]}] [expr {13.2 + [offset sense:XNM2]}]] {
+    vwire metal1 $x [expr {$y_latch_n + [width sense:XNM1]}] $rail_sense 0.23
+    via1 $x $rail_sense
+    tap p $x $rail_sense
+}
+set latch_top [expr {$y_latch_n + [width sense:XNL1]}]
+vwire metal1 $first_drain $latch_top $finger_bottom 0.23
+vwire metal1 $last_drain $latch_top $finger_bottom 0.23
+hwire metal2 $rail_sense 3.2 16.8 0.34
+
+# LATCH PMOS AND RESET
+# The reset devices stand in pairs on one poly gate, the lower one of each
+# without a contact of its own.
+set y_latch_p [expr {$y_latch_n - 2.8}]
+set reset_w [width sense:XPR1]
+set reset_low [expr {$y_latch_p - $reset_w - 0.3}]
+set reset_bottom [expr {$reset_low - [width sense:XPR3]}]
+set xpl1 [expr {$xnl1 + $latch_reach - [offset sense:XPL1]}]
+set xpl2 [expr {$xnl2 - $latch_reach + [offset sense:XPL2]}]
+device sense:XPM1 6.8 $y_latch_p top
+device sense:XPL1 $xpl1 $y_latch_p top
+device sense:XPR1 8.6 $y_latch_p top
+device sense:XPR3 8.6 $reset_low none
+device sense:XPE1 10 $y_latch_p top
+device sense:XPE2 10 $reset_bottom bottom
+device sense:XPR2 11.4 $y_latch_p top
+device sense:XPR4 11.4 $reset_low none
+device sense:XPL2 $xpl2 $y_latch_p top
+device sense:XPM2 13.2 $y_latch_p top
+foreach x {8.6 10 11.4} {
+    set half [expr {[length sense:XPR1] / 2}]
+    rect poly [expr {$x - $half}] [expr {$y_latch_p - $reset_w}] [expr {$x + $half}] $reset_low
+}
+set reset_pad [pad_y sense:XPR1 $y_latch_p top]
+set tail_pad [pad_y sense:XNT $y_latch_n bottom]
+hwire locali $reset_pad 8.435 11.565 0.17
+vwire locali 10 $reset_pad [expr {$tail_pad + 0.085}] 0.17
+
+# Sources to the VPWR rail
+set latch_p_height [tcl::mathfunc::max [width sense:XPM1] [width sense:XPL1] \
+    [expr {$y_latch_p - $reset_bottom + 0.5}]]
+set rail_p [expr {$y_latch_p - $latch_p_height - 0.5}]
+set reset_reach [offset sense:XPR1]
+foreach x [list [expr {6.8 - [offset sense:XPM1]}] [expr {13.2 + [offset sense:XPM2]}]] {
+    vwire metal1 $x [expr {$y_latch_p - [width sense:XPM1]}] $rail_p 0.23
+}
+vwire metal1 [expr {$xpl1 - [offset sense:XPL1]}] [expr {$y_latch_p - [width sense:XPL1]}] $rail_p 0.23
+vwire metal1 [expr {$xpl2 + [offset sense:XPL2]}] [expr {$y_latch_p - [width sense:XPL2]}] $rail_p 0.23
+vwire metal1 [expr {8.6 - $reset_reach}] [expr {$y_latch_p - $reset_w}] $rail_p 0.23
+vwire metal1 [expr {11.4 + $reset_reach}] [expr {$y_latch_p - $reset_w}] $rail_p 0.23
+
+# CROSS-COUPLING
+# out_a and out_b cross on two metal2 tracks of the same length, 1.15 um
+# apart. The first output inverters take their gate from the latch beside
+# them in li.
+set out_a_y [expr {$y_latch_n - 0.8}]
+set out_b_y [expr {$y_latch_n - 1.95}]
+set inverter_y [expr {($out_a_y + $out_b_y) / 2}]
+set buffer_reach [expr {max([offset sense:XNM1], [offset sense:XPM1])}]
+set out_a_x [expr {$xnl1 + $latch_reach}]
+set out_b_x [expr {$xnl2 - $latch_reach}]
+vwire metal1 [expr {6.8 + $buffer_reach}] $y_latch_p $y_latch_n 0.245
+vwire metal1 [expr {13.2 - $buffer_reach}] $y_latch_p $y_latch_n 0.245
+vwire metal1 $out_a_x $y_latch_p $y_latch_n 0.23
+vwire metal1 $out_b_x $y_latch_p $y_latch_n 0.23
+set gate_l1 [expr {($xnl1 + $xpl1) / 2}]
+set gate_l2 [expr {($xnl2 + $xpl2) / 2}]
+set latch_pad_n [pad_y sense:XNL1 $y_latch_n bottom]
+set latch_pad_p [pad_y sense:XPL1 $y_latch_p top]
+# Gate risers on the far side of their pads from the drain risers
+foreach {x1 x2} [list 6.635 6.805 [expr {max($xnl1, $xpl1) - 0.165}] [expr {max($xnl1, $xpl1) + 0.005}] \
+        [expr {min($xnl2, $xpl2) - 0.005}] [expr {min($xnl2, $xpl2) + 0.165}] 13.195 13.365] {
+    rect locali $x1 [expr {$latch_pad_p - 0.085}] $x2 [expr {$latch_pad_n + 0.085}]
+}
+foreach {from to} [list $out_a_x 6.8 $out_b_x 13.2] {
+    set contact [expr {round(($from + $to) * 50) / 100.0}]
+    hwire metal1 $inverter_y [expr {min($from, $contact)}] [expr {max($from, $contact)}] 0.23
+    mcon $contact $inverter_y
+    hwire locali $inverter_y [expr {min($contact, $to)}] [expr {max($contact, $to)}] 0.17
+}
+hwire locali $out_b_y [expr {$gate_l1 - 0.55}] $gate_l1 0.17
+hwire locali $out_a_y $gate_l2 [expr {$gate_l2 + 0.55}] 0.17
+stack [expr {$gate_l1 - 0.55}] $out_b_y 2
+stack [expr {$gate_l2 + 0.55}] $out_a_y 2
+via1 $out_a_x $out_a_y
+via1 $out_b_x $out_b_y
+foreach {x y} [list [expr {10 - $reset_reach}] $out_a_y [expr {10 + $reset_reach}] $out_b_y] {
+    vwire metal1 $x $y $y_latch_p 0.23
+    via1 $x $y
+}
+set reset_high_mid [expr {$y_latch_p - $reset_w / 2}]
+hwire metal1 $reset_high_mid [expr {8.6 + $reset_reach - 0.115}] [expr {10 - $reset_reach + 0.115}] 0.2
+hwire metal1 $reset_high_mid [expr {10 + $reset_reach - 0.115}] [expr {11.4 - $reset_reach + 0.115}] 0.2
+hwire metal2 $out_a_y $out_a_x [expr {$gate_l2 + 0.55}]
+hwire metal2 $out_b_y [expr {$gate_l1 - 0.55}] $out_b_x
+
+# Input-pair drains to the reset devices, on metal4
+set reset_mid [expr {$reset_low - [width sense:XPR3] / 2}]
+foreach {top_x top_y low_x inner} [list \
+        [expr {10 - 0.5 * $pitch - $reach}] $drain_a_y [expr {8.6 + $reset_reach}] [expr {10 - $reset_reach}] \
+        [expr {10 + 0.5 * $pitch + $reach}] $drain_b_y [expr {11.4 - $reset_reach}] [expr {10 + $reset_reach}]] {
+    via2 $top_x $top_y
+    via3 $top_x $top_y
+    stack $low_x $reset_mid 4 1
+    vwire metal4 $top_x $y_latch_n $top_y 0.3
+    hwire metal4 $y_latch_n [expr {min($top_x, $low_x) - 0.15}] [expr {max($top_x, $low_x) + 0.15}] 0.3
+    vwire metal4 $low_x $reset_mid $y_latch_n 0.3
+    hwire metal1 $reset_mid [expr {min($low_x, $inner) - 0.115}] [expr {max($low_x, $inner) + 0.115}] 0.2
+}
+
+# OUTPUT STAGE AND LOCAL SAE BUFFER
+# NMOS above and PMOS below, their gates facing across one channel. The
+# buffer stands on the centre line, its second PMOS as two fingers.
+set rail_n [expr {$rail_p - 1.1}]
+set buffer_n_height [tcl::mathfunc::max [width write:XN1] [width sense:XNO1] [width slice:XNB1] [width slice:XNB2]]
+set y_buffer_n [expr {$rail_n - 0.45 - $buffer_n_height}]
+set y_buffer_p [expr {$y_buffer_n - 2.0}]
+set buffer_p_height [tcl::mathfunc::max [width write:XP1] [width sense:XPO1] [width slice:XPB1] \
+    [expr {[width slice:XPB2] / 2}]]
+set rail_bottom [expr {$y_buffer_p - $buffer_p_height - 0.5}]
+set bottom [expr {$rail_bottom - 0.4}]
+set contact_high [expr {$y_buffer_n - 0.65}]
+set contact_middle [expr {$y_buffer_n - 1.0}]
+set contact_low [expr {$y_buffer_n - 1.3}]
+set sae_l_x [expr {10.7 - [offset slice:XNB2]}]
+set pair_reach [expr {2 * [offset slice:XPB2] + 0.145}]
+set x_b1 [expr {$sae_l_x - $pair_reach - 0.3 - max([offset slice:XPB1], [offset slice:XNB1]) - 0.145}]
+set columns [list \
+    write:XN1  write:XP1  2.08  1 \
+    sense:XNO1 sense:XPO1 6.8  -1 \
+    slice:XNB1 slice:XPB1 $x_b1 1 \
+    slice:XNB2 slice:XPB2 10.7 -1 \
+    sense:XNO2 sense:XPO2 13.2  1]
+foreach {nmos pmos x sign} $columns {
+    device $nmos $x $y_buffer_n bottom
+    set n_pad [pad_y $nmos $y_buffer_n bottom]
+    set p_pad [pad_y $pmos $y_buffer_p top]
+    rect locali [expr {$x - 0.08 * $sign - 0.085}] [expr {$p_pad - 0.085}] \
+        [expr {$x - 0.08 * $sign + 0.085}] [expr {$n_pad + 0.085}]
+
+    # Drains meet in the channel on the side of sign, sources go to the rails
+    set n_reach [offset $nmos]
+    vwire metal1 [expr {$x + $sign * $n_reach}] $y_buffer_p $y_buffer_n 0.23
+    vwire metal1 [expr {$x - $sign * $n_reach}] [expr {$y_buffer_n + [width $nmos]}] $rail_n 0.23
+    if {$pmos eq "slice:XPB2"} continue
+    device $pmos $x $y_buffer_p top
+    vwire metal1 [expr {$x - $sign * [offset $pmos]}] [expr {$y_buffer_p - [width $pmos]}] $rail_bottom 0.23
+}
+pair slice:XPB2 $sae_l_x $y_buffer_p top
+foreach x [list [expr {$sae_l_x - 2 * [offset slice:XPB2]}] [expr {$sae_l_x + 2 * [offset slice:XPB2]}]] {
+    vwire metal1 $x [expr {$y_buffer_p - [width slice:XPB2] / 2}] $rail_bottom 0.23
+}
+
+# SAE and sae_b
+set sae_contact [expr {$x_b1 - 0.5}]
+hwire locali $contact_middle $sae_contact $x_b1 0.17
+stack $sae_contact $contact_middle 3
+hwire metal3 $contact_middle 0 20 0.3
+set sae_b_x [expr {$x_b1 + [offset slice:XNB1]}]
+set sae_b_contact [expr {($sae_b_x + $sae_l_x) / 2}]
+hwire metal1 $contact_low [expr {$sae_b_x - 0.115}] [expr {$sae_b_contact + 0.13}] 0.23
+mcon $sae_b_contact $contact_low
+hwire locali $contact_low $sae_b_contact 10.7 0.17
+
+# sae_l up to the reset gates and the tail
+set sae_l_pad [pad_y sense:XPE2 $reset_bottom bottom]
+stack 10 $sae_l_pad 2
+hwire metal2 $sae_l_pad 10 [expr {$sae_l_x + 0.07}] 0.32
+vwire metal2 $sae_l_x [expr {$y_buffer_n + 0.2}] $sae_l_pad
+via1 $sae_l_x [expr {$y_buffer_n + 0.2}]
+
+# buffer_a and buffer_b
+foreach {from to} [list [expr {6.8 + $buffer_reach}] 6.8 [expr {13.2 - $buffer_reach}] 13.2] {
+    set drop [expr {$y_latch_p - [width sense:XPM1] + 0.2}]
+    via1 $from $drop
+    vwire metal2 $from $contact_low $drop
+    stack $from $contact_low 2
+    hwire locali $contact_low [expr {min($from, $to)}] [expr {max($from, $to)}] 0.17
+}
+
+# SET_N and RESET_N to the bottom edge
+set set_n_x [expr {6.8 - [offset sense:XNO1]}]
+set reset_n_x [expr {13.2 + [offset sense:XNO2]}]
+foreach x [list $set_n_x $reset_n_x] {
+    via1 $x $contact_high
+    vwire metal2 $x $bottom $contact_high
+}
+
+# WRITE DRIVER
+# The DL stack on the left, the DLB stack mirrored on the right, under the
+# ends of the data-line band
+set y_write [expr {$y_fingers - [width write:XN4]}]
+device write:XN4 1.03 $y_write bottom
+device write:XN5 2.3 $y_write bottom
+device write:XN2 18.97 $y_write bottom
+device write:XN3 17.7 $y_write bottom
+set write_pad [pad_y write:XN4 $y_write bottom]
+set write_contact [expr {$write_pad - 0.325}]
+hwire locali [expr {$y_write + 2.0}] 1.165 2.165 0.17
+hwire locali [expr {$y_write + 2.0}] 17.835 18.835 0.17
+foreach {x track} [list 0.81 $y_dl 19.19 $y_dlb] {
+    vwire metal1 $x [expr {$y_fingers - 0.2}] $track
+    mcon $x [expr {$y_fingers - 0.2}]
+}
+foreach x {2.52 17.48} {
+    via1 $x [expr {$y_fingers - 0.2}]
+    vwire metal2 $x [expr {$y_fingers - 0.2}] [lindex $shields end]
+}
+foreach x {1.03 2.3 17.7 18.97} {
+    vwire locali $x [expr {$write_pad + 0.085}] [expr {$write_contact - 0.085}] 0.17
+    stack $x $write_contact 2
+}
+via2 1.03 $write_contact
+via2 18.97 $write_contact
+hwire metal3 $write_contact 0 20 0.3
+
+# din_n and DIN
+set din_y [expr {$write_contact - 0.7}]
+vwire metal2 2.3 $contact_middle $write_contact
+via1 2.3 $contact_middle
+vwire metal2 17.7 $din_y $write_contact
+via2 17.7 $din_y
+hwire metal3 $din_y 1.13 17.87 0.3
+via2 1.3 $din_y
+vwire metal2 1.3 $contact_high $din_y
+stack 1.3 $contact_high 2
+hwire locali $contact_high 1.3 2.08 0.17
+
+# RAILS AND WELLS
+hwire metal1 $rail_p 0 20 0.3
+hwire metal1 $rail_n 0 20 0.3
+hwire metal1 $rail_bottom 0 20 0.3
+foreach x {1.0 6.5 13.5 19.0} {
+    tap n $x $rail_p
+    tap p $x $rail_n
+    tap n $x $rail_bottom
+}
+rect nwell 0 [expr {$rail_p - 0.4}] 20 [expr {$y_latch_p + 0.5}]
+rect nwell 0 $bottom 20 [expr {$y_buffer_p + 0.5}]
+
+# Supply straps, VGND left and VPWR right
+vwire metal4 0.4 $rail_n -8.8 0.3
+via2 0.4 -8.8
+via3 0.4 -8.8
+stack 0.4 $rail_n 4 1
+vwire metal4 19.6 $rail_bottom -2.5 0.3
+foreach y [list -2.5 $rail_p $rail_bottom] {stack 19.6 $y 4 1}
 
 # PORTS
-foreach port $ports(col_slice) name $port_names(col_slice) {
-    if {[dict exists $block_ports $port]} {
-        lassign [dict get $block_ports $port] x y
-        box values [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
-        label $name c metal4
-    } elseif {[dict exists $trunk_x $port]} {
-        set x [dict get $trunk_x $port]
-        set ys [lsort -integer [dict get $trunk_ys $port]]
-        set y [expr {[lsearch $top_edge_nets $port] >= 0 ? $slice_top - 34 : [lindex $ys end]}]
-        box values [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
-        label $name c metal4
-    } else {
-        lassign [dict get $net_track $port] left track_y
-        box values $left [expr {$track_y - 34}] [expr {$left + 68}] [expr {$track_y + 34}]
-        label $name c metal3
-    }
-    port make
+foreach column {0 1 2 3} {
+    set x0 [expr {5 * $column}]
+    label_port BL$column metal2 [expr {$x0 + 1.15}] -0.3 [expr {$x0 + 1.35}] 0
+    label_port BLB$column metal2 [expr {$x0 + 3.65}] -0.3 [expr {$x0 + 3.85}] 0
 }
+foreach column {0 1 2 3} {
+    set x0 [expr {5 * $column}]
+    label_port PRE_N$column metal3 [expr {$x0 + 0.4}] -0.5 [expr {$x0 + 0.8}] -0.2
+}
+label_port PRE_N metal3 0 -4.54 0.4 -4.24
+foreach column {0 1 2 3} {
+    set y [lindex $column_bus $column]
+    label_port COL_N$column metal3 0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
+}
+label_port SAE metal3 0 [expr {$contact_middle - 0.15}] 0.4 [expr {$contact_middle + 0.15}]
+label_port WDEN metal3 0 [expr {$write_contact - 0.15}] 0.4 [expr {$write_contact + 0.15}]
+label_port DIN metal3 1.13 [expr {$din_y - 0.15}] 1.53 [expr {$din_y + 0.15}]
+label_port SET_N metal2 [expr {$set_n_x - 0.07}] $bottom [expr {$set_n_x + 0.07}] [expr {$bottom + 0.3}]
+label_port RESET_N metal2 [expr {$reset_n_x - 0.07}] $bottom [expr {$reset_n_x + 0.07}] [expr {$bottom + 0.3}]
+label_port VPWR metal4 19.45 [expr {$rail_bottom - 0.15}] 19.75 [expr {$rail_bottom + 0.15}]
+label_port VGND metal4 0.25 [expr {$rail_n - 0.15}] 0.55 [expr {$rail_n + 0.15}]
 
 # OUTPUT
 select top cell
 gds write $out_dir/col_slice.gds
-set width [expr {$slice_width / 200.0}]
-set height [expr {($slice_top - $slice_bottom) / 200.0}]
-puts "col_slice: [dict size $devices] devices, $row_count rows and the block, $width x $height um"
-
-# LVS netlist: the slice without its wire-load estimates
-set handle [open $out_dir/col_slice_lvs.spice w]
-puts $handle "* col_slice as drawn by layout/col_slice.tcl, without the wire-load estimates"
-foreach file $leaf_files {
-    set source [open $file]
-    puts $handle [string trimright [read $source]]
-    close $source
-    puts $handle ""
-}
-puts $handle ".subckt col_slice $port_names(col_slice)"
-foreach words $elements(col_slice) {
-    if {![string match -nocase c* [lindex $words 0]]} {puts $handle [join $words]}
-}
-puts $handle ".ends col_slice"
-close $handle
+puts "col_slice: 20 x [format %.2f [expr {-$bottom}]] um"
 
 } message]} {
     puts stderr "col_slice.tcl: $message"

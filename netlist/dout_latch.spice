@@ -34,13 +34,13 @@ XNE3 reset_stack3 SAE VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 
 
 * DICE STORAGE
 * X1 and X3 hold DOUT, X2 and X4 its complement.
-XP1 x1 x4 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.18 for idle leakage, and a weak pull-up is easy to force
+XP1 x1 x4 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ raises the unforced pair, which SPLIT waits for; l=0.18 for idle leakage
 XN1 x1 x2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 x2 x1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 x2 x1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 x2 x3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 x3 x2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 x3 x2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN3 x3 x4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4 x4 x3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4 x4 x3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN4 x4 x1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GUARD GATE
@@ -51,12 +51,34 @@ XNG4 DOUT x4 guard_n VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 XNG2 guard_n x2 VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * SPLIT DETECT
-* SPLIT follows the drivers, so the forced pair is already low when the interlock sees it and lets SAE fall.
-XPS1 split_p set_drive2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPS2 split_n reset_drive1 split_p VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNS1 split_n set_drive2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNS2 split_n reset_drive1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPSO SPLIT split_n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SPLIT rises once the pair that was not forced has risen (X1 and X3 after a set, X2 and
+* X4 after a reset), which they can do only after the forced pair is down, so it says
+* that the latch holds the decision and not just that a driver fired.
+XNS1 split_n set_drive2 split_s1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series, as a minimum inverter
+XNS2 split_s1 x1 split_s2 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNS3 split_s2 x3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR1 split_n reset_drive1 split_r1 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR2 split_r1 x2 split_r2 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR3 split_r2 x4 VGND VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPS1 split_p1 set_drive2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in standby, weak is enough
+XPS2 split_p1 x1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPS3 split_p1 x3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1 split_n reset_drive1 split_p1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2 split_n x2 split_p1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR3 split_n x4 split_p1 VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSO SPLIT split_n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the replica's NAND4 and up to 80 um
 XNSO SPLIT split_n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE-LOAD ESTIMATES
+* The latch is not drawn yet: 4 um of metal on each inner node at 0.15 fF/um.
+Cx1 x1 VGND 0.6f $ estimate
+Cx2 x2 VGND 0.6f
+Cx3 x3 VGND 0.6f
+Cx4 x4 VGND 0.6f
+Cset2 set_drive2 VGND 0.6f
+Cset4 set_drive4 VGND 0.6f
+Creset1 reset_drive1 VGND 0.6f
+Creset3 reset_drive3 VGND 0.6f
+Csplit_n split_n VGND 0.6f
 
 .ends dout_latch

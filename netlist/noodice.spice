@@ -9,6 +9,7 @@
 .include sense_amp.spice
 .include dout_latch.spice
 .include col_slice.spice
+.include col_select.spice
 .include ../build/netlist/sequencer.spice
 .include ../build/netlist/dice_cell.spice
 
@@ -60,10 +61,37 @@ Xarray
 + BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 VPWR VGND dice_array
 
 * COLUMN SLICES
-Xslice0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW0 DOUT0 SPLIT0 VPWR VGND col_slice
-Xslice1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW1 DOUT1 SPLIT1 VPWR VGND col_slice
-Xslice2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW2 DOUT2 SPLIT2 VPWR VGND col_slice
-Xslice3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N SEL0 SEL1 SEL2 SEL3 SAE WDEN_G DW3 DOUT3 SPLIT3 VPWR VGND col_slice
+* Every column's precharge takes the one PRE_N for now.
+Xslice0 BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW0 SET_N0 RESET_N0 VPWR VGND col_slice
+Xslice1 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW1 SET_N1 RESET_N1 VPWR VGND col_slice
+Xslice2 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW2 SET_N2 RESET_N2 VPWR VGND col_slice
+Xslice3 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 PRE_N PRE_N PRE_N PRE_N PRE_N
++ COL_N0 COL_N1 COL_N2 COL_N3 SAE WDEN_G DW3 SET_N3 RESET_N3 VPWR VGND col_slice
+
+* COLUMN SELECTS GATED WITH SAE
+Xcol_select SEL0 SEL1 SEL2 SEL3 SAE COL_N0 COL_N1 COL_N2 COL_N3 VPWR VGND col_select
+Ccol_n0 COL_N0 VGND 12f $ estimate, 80 um across the slices
+Ccol_n1 COL_N1 VGND 12f
+Ccol_n2 COL_N2 VGND 12f
+Ccol_n3 COL_N3 VGND 12f
+
+* DOUT LATCHES
+* One under each slice.
+Xlatch0 SET_N0 RESET_N0 SAE DOUT0 SPLIT0 VPWR VGND dout_latch
+Xlatch1 SET_N1 RESET_N1 SAE DOUT1 SPLIT1 VPWR VGND dout_latch
+Xlatch2 SET_N2 RESET_N2 SAE DOUT2 SPLIT2 VPWR VGND dout_latch
+Xlatch3 SET_N3 RESET_N3 SAE DOUT3 SPLIT3 VPWR VGND dout_latch
+Cset_n0 SET_N0 VGND 1.5f $ estimate, 10 um from the slice to its latch
+Creset_n0 RESET_N0 VGND 1.5f
+Cset_n1 SET_N1 VGND 1.5f
+Creset_n1 RESET_N1 VGND 1.5f
+Cset_n2 SET_N2 VGND 1.5f
+Creset_n2 RESET_N2 VGND 1.5f
+Cset_n3 SET_N3 VGND 1.5f
+Creset_n3 RESET_N3 VGND 1.5f
 
 * REPLICA AND INTERLOCKS
 Xreplica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE

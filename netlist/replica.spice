@@ -71,18 +71,21 @@ XPSE2 sense_en_p active VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 XPSE3 sense_en_n active_2 sense_en_p VPWR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsense_en sense_en_n sense_en VPWR VGND inv
 Xsae_n done_fast done_margin sense_en sae_n VPWR VGND oai21 wn=2.52 wp=1.68 $ straight from the detectors, two gates ahead of DONE_N
-Xsae sae_n SAE VPWR VGND inv wn=4.2 wp=8.4 lp=0.18 $ four sense amplifiers and DOUT latches, mux gating and 80 um, about 150 fF
+Xsae sae_n SAE VPWR VGND inv wn=4.2 wp=8.4 lp=0.18 $ four slice buffers, four DOUT latches, the column-select gating, the timeout and 80 um
 Csae SAE VGND 12f $ estimate, 80 um across the slices
 
 * SENSE TIMEOUT
 * Ends a read whose sense amplifiers never split. Long-channel inverters make a
-* delay longer than the slowest decision and DOUT latch SPLIT (0.8 ns at ss_cold)
-* at every corner, at little charge, and the chain restarts with every SAE.
+* delay longer than the slowest decision and DOUT latch flip, which SPLIT now waits
+* for (1.1 ns from SAE at ss_cold at a 60 mV split), at every corner and at little
+* charge. The chain restarts with every SAE.
 Xtimeout_1 SAE timeout_1 VPWR VGND slow_inv
 Xtimeout_2 timeout_1 timeout_2 VPWR VGND slow_inv
 Xtimeout_3 timeout_2 timeout_3 VPWR VGND slow_inv
 Xtimeout_4 timeout_3 timeout_4 VPWR VGND slow_inv
-Xtimeout_n timeout_4 timeout_n VPWR VGND inv
+Xtimeout_5 timeout_4 timeout_5 VPWR VGND slow_inv
+Xtimeout_6 timeout_5 timeout_6 VPWR VGND slow_inv
+Xtimeout_n timeout_6 timeout_n VPWR VGND inv
 
 * END OF ACCESS
 * The precharge may return only once RDONE has fired, the far ends of both replica

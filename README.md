@@ -14,13 +14,19 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
       | kit cells |     FAST_TAP    | + replica   |             +---------+----------+
       +-----------+                 | WL drivers  |                       | BL, BLB x 4
         |   ^   | PCH_REQ, WDEN, DIN+--+------+---+                  +----v-----------+
-        |   |   +------------------------|------|---------------->| col_slice x 4  |--> DOUT[b]
-        |   | RDONE        RWL_FAST,     |      | DONE_N          | precharge x 4, |
-  SAE_EN    |              RWL_MARGIN +--v------+-------+  SAE     | mux, wdriver,  |
-        |   +-------------------------| replica: two    |--------->| StrongARM,     |
-        +---------------------------->| taps, each two  |  PRE_N   | DICE DOUT latch|
-                                      | bitlines, NOR   |--------->|                |
-                                      +-----------------+  SPLIT   +----------------+
+        |   |   +------------------------|------|---------------->| col_slice x 4  |
+        |   | RDONE        RWL_FAST,     |      | DONE_N          | drawn: pre-    |
+  SAE_EN    |              RWL_MARGIN +--v------+-------+  PRE_N   | charge x 4,    |
+        |   +-------------------------| replica: two    |--------->| mux, wdriver,  |
+        +---------------------------->| taps, each two  |  SAE     | SAE buffer,    |
+                                      | bitlines, NOR   |---+----->| StrongARM      |
+                                      +-----------------+   |      +--+--------+----+
+                                               ^   SEL  +---v-----+   ^        | SET_N,
+                                               |  ----->|col_select|--+ COL_N  | RESET_N
+                                               |        +----------+  +--------v-------+
+                                               |           SPLIT      | dout_latch x 4 |--> DOUT[b]
+                                               +----------------------| DICE           |
+                                                                      +----------------+
 ```
 
 | Block | Source | Contents |
@@ -28,18 +34,20 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
 | dice_cell | xschem/dice_cell.sch | 12 transistors; X1, X3 on BL and X2, X4 on BLB; restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
 | row_decoder | netlist/row_decoder.spice | two 2:4 predecoders, a static row select and four local drivers a row, one for each column address, column enables closed by DONE_N, matched READY path, one replica wordline driver for each tap |
 | replica | netlist/replica.spice | two taps of two replica bitlines each, NOR detectors, SAE, sense timeout, a DICE access latch reset by RST_N that holds PRE_N high until the wordlines are down and the sense amplifiers have split |
-| col_slice | netlist/col_slice.spice, layout/col_slice.tcl | precharge x 4, 4:1 transmission-gate mux, write driver, StrongARM latch with eight input fingers in ABBA BAAB, DICE DOUT latch |
+| col_slice | netlist/col_slice.spice, layout/col_slice.tcl | precharge x 4 with a PRE_N for each column, 4:1 transmission-gate mux, write driver, a local two-inverter SAE buffer, StrongARM latch with eight input fingers in ABBA BAAB and a dummy at each end; drawn by hand, 20 x 41.7 um |
+| col_select | netlist/col_select.spice | the column selects gated with SAE once for all four slices (COL_N0 to COL_N3) |
+| dout_latch | netlist/dout_latch.spice | one a bit under its slice: a DICE latch set through SAE-gated stacks, DOUT through a guard gate, and SPLIT once the pair that was not forced has risen |
 | sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, read and fast flags cleared by RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
 | dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
 | noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates on every inter-block net |
 
-Wire loads are estimates at 0.15 fF per um of metal, drawn as labelled capacitors. The kit's sky130_fd_sc_hd SPICE netlists carry no junction areas, so the kit cells in the sequencer and the pin buffers are simulated without drain junctions.
+Wire loads outside the drawn slice are estimates at 0.15 fF per um of metal, drawn as labelled capacitors. The slice carries no estimates. Every macro bench takes four copies of its extracted netlist, capacitance only. The kit's sky130_fd_sc_hd SPICE netlists carry no junction areas, so the kit cells in the sequencer and the pin buffers are simulated without drain junctions.
 
 ## Read and write
 
 A wordline is divided by column address. WLr_c opens the cells of row r at columns c, c + 4, c + 8 and c + 12, which are the four bits of one word, so a read discharges four bitlines and a write has no half-selected cell. The decoder's column enable for address c rises once PRE_N is high and READY has switched, and its local drivers open the wordline. The chosen tap's replica wordline rises two gates ahead of it, because a quarter-size copy of the column enable drives it directly.
 
-The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the bitline is still about 1 V off the rail and the margin tap can widen the split. A write always ends on the margin tap. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split or a sense timeout has passed. RST_N ends any access at once.
+The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the bitline is still about 1 V off the rail and the margin tap can widen the split. A write always ends on the margin tap. SAE turns the column selects off once, in col_select, and each slice's local buffer fires its StrongARM. The DOUT latches take the result, and each raises SPLIT once its unforced pair of storage nodes has risen, so SPLIT says that the latch holds the word. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every SPLIT has risen or a sense timeout has passed. The timeout is six long-channel inverters, longer than the slowest decision and latch flip. RST_N ends any access at once.
 
 ## Model
 
@@ -106,6 +114,25 @@ The flow's worst slack is a removal check at the write flag's clear pin, from RD
 
 Our own rows are met in the same run. They cover the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up and the sense timeout. They also cover strikes on the replica bitlines, the four access-latch nodes and both of its guard-gate outputs, the RDONE chain, and 8 mismatch samples of the read bench. The drawn slice's own configuration passes DRC and LVS and misses its decision row on the extracted netlist (0.288 ns at tt, 0.432 ns at ss_cold, against 0.3 ns), which is listed in `signoff/pending`. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`, and doc/datasheet.md gives every row by corner.
 
+## Drawn slice
+
+layout/col_slice.tcl draws one col_slice by hand in Magic, 20 x 41.7 um, four array columns wide. Devices come from the kit's generators at typed coordinates, the four columns and the input fingers are drawn in loops, and every wire is an explicit rectangle. The script reads no netlist and holds no placer or router. From the top it holds the precharge, the mux, then the data-line band, the input row flanked by the write driver, and the StrongARM with its local SAE buffer on the centre line. DL and DLB run on metal2 between VGND shields as mirror images about the centre line, and every mux control crosses both at the same places. The input fingers stand ABBA BAAB with a dummy at each end, whose terminals are all on VGND. COL_N0 to COL_N3, PRE_N, WDEN and SAE run the full width on metal3, so four slices abut.
+
+Each switching net got a wiring budget before drawing. The extracted figures are from `signoff extract signoff/col_slice.toml col_slice` on the committed script (ground and coupling capacitance together):
+
+| Net | Budget (fF) | Extracted (fF) |
+|---|---|---|
+| DL | under 10 | 9.06 |
+| DLB | under 10, within 1 fF of DL | 9.12 |
+| sae_l (local SAE) | under 8 | 5.37 |
+| PRE_N (data-line precharge) | under 10 | 5.32 |
+| PRE_N0 to PRE_N3 | under 10 | 1.79 to 1.81 |
+| COL_N0 to COL_N3 | | 5.81 to 6.68 |
+| out_a, out_b | | 5.32, 5.18 |
+| drain_a, drain_b | | 8.54, 8.55 |
+
+Each data line couples to each mux control by under 130 aF, and DL and DLB agree within 16 aF on every one. The devices on DL and DLB carry local interconnect alone on their strips, which keeps metal off the data lines but adds up to about 300 ohm that the capacitance-only extraction does not see. PRE_N0 to PRE_N3 and DIN are metal3 ports inside the slice, which the level above reaches from metal4.
+
 ## Crossings
 
 Each block's shortest testbench was run once, outside CI, at the crossings that the supply (1.62 to 1.98 V) and temperature (-40 to 125 C) ranges allow, on the schematic, with `signoff sim CONFIG BENCH --corner ss_cold --at temp=125` (A), `--corner ff_hot --at temp=-40` (B) and `--corner ff_hot --at vdd=1.62` (C). Passives opposite to the transistors took two corners added in a private copy of the configuration, ss at 1.62 V and -40 C with low R and C (D) and ff at 1.98 V and 125 C with high R and C (E). The runs were made on the netlists of commit f22d510, and cell_write_margin took 20 mismatch samples. The access latch has gained its second guard-gate output since then, which changes only the replica's figure, and the crossings were not run again.
@@ -125,8 +152,8 @@ Every count row (failed writes, cell upsets, also over 20 samples, slice read an
 
 ## Differences from the specification
 
-- The column slice is drawn (layout/col_slice.tcl, picture in doc/col_slice_layout.png) and passes DRC and LVS in its own configuration, signoff/col_slice.toml, but its extracted decision time misses that configuration's row, so the macro benches still simulate the schematic slice with its wire estimates. No macro figure comes from an extracted layout yet.
 - Measured with the kit's models, the corner named sf is fast NMOS and slow PMOS, and fs the reverse, so fs_hot and not sf_cold is the weakest write. Every row runs at all five corners either way.
+- The DOUT latches, the column-select gating, the decoder, the replica and the array are schematics with wire estimates; only the column slice is drawn.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, the cause and the fix. Figures name the run that showed them. All runs so far are on schematics.
+Each entry gives what failed, the cause and the fix. Figures name the run that showed them. Runs are on schematics unless an entry says the drawn or extracted slice.
 
 ## Cell
 
@@ -39,6 +39,17 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   2. Each driver a NOR with the opposite driver of its pair, at minimum size: 21 upsets, because the read strikes landed 1.0 ns after SAE while the new latch took 1.0 ns to bring DOUT to 90% at sf_cold.
   3. Larger forcing stacks and drivers, read strikes 1.4 ns after SAE: 0 upsets at all five corners. The same deck on the plain latch flips DOUT both ways. The DICE latch adds up to 0.25 ns from SAE to DOUT and about 0.18 pJ to a read (read bench at tt).
 
+- The slice was restructured before it was drawn again. The DOUT latch left it for the top, one a bit, and SPLIT now comes from the latch's storage nodes. The mux takes column selects that the top gates with SAE once (netlist/col_select.spice), and a local two-inverter buffer drives the StrongARM's tail and reset devices. With the sizes of the drawing before, the decision from the global SAE took 0.299 ns at tt, 0.417 ns at ss_cold and 0.399 ns at fs_hot on the schematic (`slice_sense`, SAE now from the replica's SAE driver over its wire), because the two buffer stages alone took 0.14 to 0.2 ns. The sizing was chosen in private copies of the slice_sense deck with the wiring budgets (DL and DLB 10 fF, the local SAE 8 fF) and 3 fF on each inner node added as capacitors. Attempts, decision at ss_cold unless said:
+  1. Buffer at 2x (1.68/3.36 and 4/8 um): 0.433 ns.
+  2. Buffer skewed for the rising edge (NMOS 3.0, PMOS 1.0 um, then PMOS 8.0, NMOS 1.0 um) and an 8 um tail: 0.364 ns.
+  3. Latch NMOS at 0.18 um long: 0.341 ns. Wider latch NMOS, wider latch PMOS or a narrower output PMOS each made it slower.
+  4. Input fingers at the same 0.5 um2 of gate, so the same load on each data line, but 2.8 x 0.18 um in place of 1.0 x 0.5 um, and output drivers of 2.0 um: 0.266 ns, 0.280 ns at ss, 1.62 V and 125 C. Kept.
+  5. The same with less energy (2.0 x 0.25 um fingers, 6 um tail, 6 um buffer PMOS): 26 fC less a read at tt but 0.288 ns, too close to the row before wiring. Not kept.
+  On the drawn slice (extracted, `signoff sim signoff/noodice.toml slice_sense`) attempt 4 gave 0.299 ns at ss_cold. The buffer's first NMOS at 4.0 um and its PMOS at 10 um gave 0.289 ns at ss_cold, 0.206 ns at tt, 0.160 ns at ff_hot, 0.254 ns at sf_cold and 0.262 ns at fs_hot, which is kept.
+- The offset sigma with these sizes read 10.5 mV over the 40 seeds on the schematic (`offset --samples 40`, no wiring), against 5.95 mV with the old fingers. Private runs of the same deck over 80 and 120 seeds gave 9.3 mV for the new sizes and 6.9 mV with 1.0 x 0.5 um fingers. On the drawn slice, whose data lines carry about 9 fF each, the 40 seeds give 6.80 mV, which is the row the specification judges. A private copy of the deck with lumped capacitors of the drawn size gave 7.0 mV over 120 seeds, so the extracted figure is not a lucky draw. A mismatch draw depends on the order of the devices in the netlist, so a sample of the schematic and the same sample of the extracted slice are different draws.
+- With SPLIT taken from the storage nodes, it rose 0.86 ns after SAE at tt and 1.35 ns at ss_cold in the slice bench, later than the sense timeout (0.62 ns at tt in the read bench), so almost every read ended by the timeout. The latch's storage PMOS went from 0.42 to 0.84 um, which raises the unforced pair sooner (SAE to SPLIT 1.05 ns at ss_cold), and the timeout chain from four to six long-channel inverters. In the read bench on the schematic slice, the last SPLIT came 0.20 ns before the timeout at tt and ss_cold, 0.25 ns at ff_hot and 0.38 ns at fs_hot at the closest read (private copies of the read deck with SPLIT0 to SPLIT3 and the timeout saved, 0.25 ns step).
+- The new slice_read_charge row (charge from the slice's supply over one read, at most 210 fC at tt, from the budget of 1.80 pJ for four drawn slices) reads 307 fC on the drawn slice. Ammeters in a private copy of the slice bench put 93 fC in the local SAE buffer and 182 fC in the sense amplifier with its output inverters, against 76 and 145 fC with the old sizes. The row is listed in `signoff/pending` and goes with the read energy.
+
 ## Layout
 
 - The first drawn column slice (layout/col_slice.tcl, Magic's device generators, a small placer and a channel router in the script) is DRC-clean in KLayout's deck and Magic's full rules and matches the schematic in LVS, but its extracted decision time misses the slice row at every corner (`signoff run signoff/col_slice.toml`). The script spreads the slice over 13 device rows at a 20 um width, and the wiring carries 402 fF, 13 to 17 fF on each sense-amplifier node, where the schematic estimates 24 fF in all. Attempts:
@@ -50,7 +61,14 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   4. Sense amplifier only, latch still in routed rows, tail split into four fingers and the latch pair into two: 375 fF of wiring, 6 to 8 fF on out and drain, 21 fF on SAE, 0.333 ns at tt and 0.511 ns at ss_cold. With single fingers 0.336 and 0.488 ns. Narrow fingers fall in slower model bins.
   5. The latch's input stage in the block, the A and B verticals mirrored, SAE on the centre line and the data-line trunks kept away from switching pins: 383 fF, 0.298 ns at tt and 0.451 ns at ss_cold. Uneven coupling between the two halves alone had cost 0.42 ns at tt.
   6. The whole DOUT latch in the block, with the drain-node reset row between the input pair and the latch pair: 358 fF, out 6.0 fF, drain 5.7 fF, SAE 18 fF, 20 x 96 um. Decision 0.288 ns at tt, 0.232 at ff_hot, 0.355 at sf_cold, 0.409 at fs_hot and 0.432 at ss_cold. DOUT is wrong in the bench at ss_cold, sf_cold and fs_hot.
-  With every wiring capacitor of attempt 6 removed the drawn devices still take 0.290 ns at ss_cold, and the schematic with about 1 fF on each sense node takes 0.302 ns, so no placement meets 0.3 ns at ss_cold with these sizes. Most of the loss is the SAE edge. With 18 fF of wiring on SAE its 20 to 80% rise at ss_cold is 0.46 ns against 0.25 ns on the schematic, and the latch only starts once SAE is near VPWR less the PMOS threshold, because the reset devices hold the outputs until then. A stronger bench driver (buf_4 for buf_2) gave only 0.378 ns at ss_cold. Sizing trials on the drawn slice, none kept, gave at ss_cold: latch NMOS 0.18 um long 0.412 ns, with an 8 um tail as well 0.386 ns, and with 2 um output pull-downs as well 0.379 ns (0.237 ns at tt, 0.344 ns at fs_hot). The next step is in the circuit: a StrongARM that regenerates faster, and an SAE driver sized for the drawn load. The macro benches still simulate the schematic slice.
+  With every wiring capacitor of attempt 6 removed the drawn devices still take 0.290 ns at ss_cold, and the schematic with about 1 fF on each sense node takes 0.302 ns, so no placement meets 0.3 ns at ss_cold with these sizes. Most of the loss is the SAE edge. With 18 fF of wiring on SAE its 20 to 80% rise at ss_cold is 0.46 ns against 0.25 ns on the schematic, and the latch only starts once SAE is near VPWR less the PMOS threshold, because the reset devices hold the outputs until then. A stronger bench driver (buf_4 for buf_2) gave only 0.378 ns at ss_cold. Sizing trials on the drawn slice, none kept, gave at ss_cold: latch NMOS 0.18 um long 0.412 ns, with an 8 um tail as well 0.386 ns, and with 2 um output pull-downs as well 0.379 ns (0.237 ns at tt, 0.344 ns at fs_hot). The next step is in the circuit: a StrongARM that regenerates faster, and an SAE driver sized for the drawn load. The macro benches then still simulated the schematic slice.
+
+- The slice was then drawn again by hand (layout/col_slice.tcl, about 700 lines): devices from Magic's generators at typed coordinates, the columns and the input fingers in loops, no netlist reader, placer or router. The wiring budgets were set first: DL and DLB under 10 fF and within 1 fF of each other, the local SAE under 8 fF, PRE_N under 10 fF. Attempts (`signoff extract`, `signoff run signoff/col_slice.toml --only drc,lvs`, `col_slice_sense`):
+  1. Data-line band on metal3 between full-width VGND shields, pass devices with metal1 strips: DL 15.9 fF and DLB 16.0 fF, 7.0 fF of it to VGND and 0.97 fF to each bitline.
+  2. The devices on DL and DLB with local interconnect alone on their strips, the band on 0.14 um metal2 lines with the mux's VGND rail as its top shield, the outer shields at 0.9 um: DL 9.05 fF, DLB 9.11 fF. A VGND line under drain_b as well as drain_a evened the two at 8.50 fF. Decision 0.3005 ns at ss_cold.
+  3. The first output inverters moved beside the latch and the cross-coupling tracks 1.15 um apart: out_a to out_b coupling from 1.62 to 1.18 fF, 0.2967 ns at ss_cold. Kept.
+  4. The output drivers moved up beside the first inverters: SET_N grew from 1.65 to 2.66 fF and the decision was 0.2983 ns. Reverted.
+  Removing the wiring of one group of nets at a time from the extracted deck put the rest of the cost in out_a and out_b (29 ps at ss_cold) and buffer_a and buffer_b (19 ps). The resized buffer above brought the final drawing to 0.289 ns at ss_cold. The local interconnect on the data-line devices adds up to about 300 ohm along their strips, which the capacitance-only extraction does not model.
 
 ## Sequencer
 
