@@ -317,7 +317,7 @@ def hold_sequence():
 
 # STRIKES WHILE THE WORDLINE IS OPEN
 
-ACCESS_FRACTIONS = (0.2, 0.7)  # of the first pulse of each kind; later pulses of a kind ran up to 23% shorter
+ACCESS_FRACTIONS = (0.2, 0.6)  # of the first pulse of each kind; later fast reads rose up to 0.14 ns sooner at sf_cold
 
 
 def word_strikes(column_address, fraction, charge_fc):

@@ -12,6 +12,12 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 MODES = ("fast", "margin")
 CLOCK_PERIOD_NS = {"fast": 12.0, "margin": 20.0}
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted layout", "configured": "own netlist"}
+# The macro decks take the extracted slice, and signoff marks their rows schematic
+# because the other blocks are.
+MACRO_WORDS = {"schematic": "extracted slices"}
+RUN = "4a845bd"
+MACRO_CSV = f"signoff_{RUN}_noodice.csv"
+SLICE_CSV = f"signoff_{RUN}_col_slice.csv"
 
 PARAMETERS = (
     "vdd", "clk_to_pre_ns", "clk_to_wl_ns",
@@ -239,8 +245,8 @@ def plot_access(plt, figures, out):
     fast, fast_netlist = by_corner(figures, "read_access_fast")
     margin, margin_netlist = by_corner(figures, "read_access_margin")
     corner_bars(plt,
-                [(f"fast ({NETLIST_WORDS[fast_netlist]})", fast),
-                 (f"margin ({NETLIST_WORDS[margin_netlist]})", margin)],
+                [(f"fast ({MACRO_WORDS[fast_netlist]})", fast),
+                 (f"margin ({MACRO_WORDS[margin_netlist]})", margin)],
                 [("fast, at most 6 ns", 6.0, "C0"), ("margin, at most 12 ns (stretch)", 12.0, "C1")],
                 "CLK to DOUT valid (ns)", "Read access at the far cell",
                 out / "datasheet_access.png")
@@ -250,8 +256,8 @@ def plot_split(plt, figures, out):
     fast, fast_netlist = by_corner(figures, "split_fast")
     margin, margin_netlist = by_corner(figures, "margin_split")
     corner_bars(plt,
-                [(f"fast ({NETLIST_WORDS[fast_netlist]})", fast),
-                 (f"margin ({NETLIST_WORDS[margin_netlist]})", margin)],
+                [(f"fast ({MACRO_WORDS[fast_netlist]})", fast),
+                 (f"margin ({MACRO_WORDS[margin_netlist]})", margin)],
                 [("fast, at least 60 mV", 60.0, "C0"), ("margin, at least 100 mV", 100.0, "C1")],
                 "split (mV)", "Bitline split at SAE, far cell",
                 out / "datasheet_split.png")
@@ -261,8 +267,8 @@ def plot_decision(plt, figures, slice_figures, out):
     schematic, schematic_netlist = by_corner(figures, "slice_decision_time")
     drawn, drawn_netlist = by_corner(slice_figures, "col_slice_decision_time")
     corner_bars(plt,
-                [(f"slice ({NETLIST_WORDS[schematic_netlist]})", schematic),
-                 (f"drawn slice ({NETLIST_WORDS[drawn_netlist]})", drawn)],
+                [(f"macro configuration ({MACRO_WORDS[schematic_netlist]})", schematic),
+                 (f"slice configuration ({NETLIST_WORDS[drawn_netlist]})", drawn)],
                 [("at most 0.3 ns", 0.3, "0.3")],
                 "SAE to SET_N or RESET_N (ns)", "Sense-amplifier decision, 60 mV split",
                 out / "datasheet_decision.png")
@@ -370,8 +376,8 @@ def main(argv=None):
     try:
         # Read every input first, so a bad file fails before any PNG is rewritten
         params = read_params(args.params) if "timing" in chosen else None
-        figures = read_figures(args.data / "signoff_e810889_noodice.csv")
-        slice_figures = read_figures(args.data / "signoff_e810889_col_slice.csv")
+        figures = read_figures(args.data / MACRO_CSV)
+        slice_figures = read_figures(args.data / SLICE_CSV)
         if "sweeps" in chosen:
             supply = read_sweep(args.data / "sweep_supply.csv", "vdd_v")
             temperature = read_sweep(args.data / "sweep_temperature.csv", "temp_c")

@@ -63,15 +63,15 @@ class FigureTables(Files):
     HEADER = "# run\nrow,where,value,unit,netlist\n"
 
     def test_committed_copy(self):
-        figures = plots.read_figures(ROOT / "doc" / "data" / "signoff_e810889_noodice.csv")
+        figures = plots.read_figures(ROOT / "doc" / "data" / plots.MACRO_CSV)
         values, netlist = plots.by_corner(figures, "read_access_fast")
-        self.assertEqual(values[plots.CORNERS.index("ss_cold")], 3.39877)
+        self.assertEqual(values[plots.CORNERS.index("ss_cold")], 3.52543)
         self.assertEqual(netlist, "schematic")
-        drawn = plots.read_figures(ROOT / "doc" / "data" / "signoff_e810889_col_slice.csv")
+        drawn = plots.read_figures(ROOT / "doc" / "data" / plots.SLICE_CSV)
         self.assertEqual(plots.by_corner(drawn, "col_slice_decision_time")[1], "layout")
 
     def test_every_plotted_row_has_every_corner(self):
-        figures = plots.read_figures(ROOT / "doc" / "data" / "signoff_e810889_noodice.csv")
+        figures = plots.read_figures(ROOT / "doc" / "data" / plots.MACRO_CSV)
         for row in ("read_access_fast", "read_access_margin", "split_fast", "margin_split", "slice_decision_time"):
             with self.subTest(row=row):
                 self.assertEqual(len(plots.by_corner(figures, row)[0]), len(plots.CORNERS))

@@ -87,32 +87,46 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
-All figures are from the schematic: every block is simulated as drawn in SPICE or xschem with estimated wire loads, and no macro figure comes from an extracted layout. The model row compares the model with the schematic. They come from the CI run of commit e810889 (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). Both configurations ended SIGNOFF OPEN, with every failure listed in `signoff/pending`, and every planted fault failed its row. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
+Every macro bench simulates four copies of the drawn slice's extracted netlist (capacitance only). The other blocks are simulated as drawn in SPICE or xschem with estimated wire loads. The model row compares the model with those transistor runs. The figures come from the CI run of commit 4a845bd (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). signoff/col_slice.toml ended SIGNOFF PASS. signoff/noodice.toml ended SIGNOFF FAIL in that run, because two timing rows of the strike bench missed at sf_cold (below), and every other failure was listed in `signoff/pending`. Every planted fault failed its row. signoff's own table marks the macro rows "on the schematic" because most of their blocks are schematics. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.40 ns | ss_cold | met |
-| Sense-amplifier offset sigma, 40 samples (offset) | at most 10 mV | 5.94 mV | tt | met |
-| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1583 mV | fs_hot | met |
+| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.53 ns | ss_cold | met |
+| Sense-amplifier offset sigma, 40 samples, extracted slice (offset) | at most 10 mV | 6.60 mV | tt | met |
+| Margin-mode bitline split at sense enable (read) | at least 100 mV | 1521 mV | fs_hot | met |
 | Checkerboard, far row and column, fast mode (checker_fast) | 0 bits | 0 | all five | met |
 | Checkerboard, far row and column, margin mode (checker_margin) | 0 bits | 0 | all five | met |
 | Whole array, column addresses 0 to 3 (array_p0 to array_p3) | 0 bits | 0 | tt | met |
 | 40 fC strike on each node, both values, in hold and with the wordline open (strike) | 0 bits | 0 | all five | met |
-| Standby leakage (leakage) | at most 40 uA | 16.1 uA | ff_hot | met |
-| Fast-mode read energy (read) | at most 5 pJ | 5.57 pJ | tt | missed, pending |
-| Model's fast-mode access against the transistors (model) | at most 15% | 3.33% | fs_hot | met |
+| Standby leakage (leakage) | at most 40 uA | 21.5 uA | ff_hot | met |
+| Fast-mode read energy (read) | at most 5 pJ | 7.39 pJ | tt | missed, pending |
+| Model's fast-mode access against the transistors (model) | at most 15% | 2.10% | fs_hot | met |
 | Logic bench around the model (logic) | 0 checks | 0 | | met |
 | Sequencer reset test, Icarus (logic) | 0 bits | 0 | | met |
 | Stock flow, router violations (flow) | 0 | 0 | | met |
 | Stock flow, worst setup or hold slack at ss_n40C_1v60 and ff_n40C_1v95, 5% derate (flow) | at least 0 ns | 0.089 ns | | met |
-| Margin-mode read access, stretch (read) | at most 12 ns | 4.89 ns | ss_cold | met |
-| 100 fC strike, stretch (strike) | 0 bits | 20 | ss_cold | missed |
+| Margin-mode read access, stretch (read) | at most 12 ns | 4.88 ns | ss_cold | met |
+| 100 fC strike, stretch (strike) | 0 bits | 32 | ff_hot | missed |
 
-Fast-mode access at the five corners (read bench, same run): tt 2.16 ns, ss_cold 3.40 ns, ff_hot 1.71 ns, sf_cold 3.09 ns, fs_hot 2.74 ns. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling. The fast-mode split at SAE is 0.85 to 1.25 V, and the margin-mode split is 0.25 to 0.71 V wider (sf_cold to ff_hot), with the margin read 0.82 to 1.25 ns later. The model's fast access lies within 1.6 to 3.3% of the transistor read at every corner.
+Fast-mode access at the five corners (read bench, same run): tt 2.22 ns, ss_cold 3.53 ns, ff_hot 1.74 ns, sf_cold 3.21 ns, fs_hot 2.78 ns, about 0.06 to 0.13 ns slower than with the schematic slice before it was restructured. The fast-mode split at SAE is 0.66 to 1.07 V, and the margin-mode split is 0.47 to 0.81 V wider, with the margin read 0.68 to 1.30 ns later. The model's fast access lies within 0.13 to 2.1% of the transistor read at every corner.
+
+The slice's rows, on the extracted slice at every corner (slice_sense, slice_rw and latch_strike in the macro configuration, col_slice_sense in the slice's own):
+
+| Row | Limit | Result | Worst corner | Status |
+|---|---|---|---|---|
+| SAE to SET_N or RESET_N, 60 mV split, SAE from the replica's driver and wire | at most 0.3 ns | 0.289 ns (0.287 ns in signoff/col_slice.toml) | ss_cold | met |
+| Read errors of the slice bench, 60 mV split | 0 bits | 0 | all five | met |
+| SAE to DOUT through the DOUT latch | at most 1 ns | 0.863 ns | ss_cold | met |
+| Supply charge of one read | at most 210 fC | 307 fC | tt | missed, pending |
+| Read and write of the 16th cell of a column | 0 bits | 0 | all five | met |
+| Offset of each column address, nominal devices (offset_columns) | within 5 mV | 1.5 mV each | tt | met |
+| DOUT latch under 40 fC strikes | 0 strikes | 0 | all five | met |
+
+The strike bench places each wordline strike from a short calibration run that measures the first access of each kind. In the CI run of 4a845bd the later fast reads at sf_cold opened up to 0.14 ns sooner than the first one, so the strikes meant for 0.7 of the pulse landed at its end (strike_wordline_open 8 strikes, strike_pulse_late 1.007 against at most 0.95). They now go at 0.6 of the first pulse. The strike bench rerun on that change at every corner (`signoff sim signoff/noodice.toml strike`, outside CI) gives 0 strikes on a closed wordline, the latest strike at 0.79 to 0.90 of its own pulse and the earliest at 0.18 to 0.20, with 0 bits upset by 40 fC and 4 to 32 by 100 fC.
 
 The flow's worst slack is a removal check at the write flag's clear pin, from RDONE, at the slow corner. OpenSTA's preset and clear arcs and recovery and removal checks are on in every stage, and a script after the final report stops the flow if the path from RDONE through the request flop's clear pin to WL_REQ is missing. A picture of the routed block is in doc/sequencer_routed.png.
 
-Our own rows are met in the same run. They cover the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up and the sense timeout. They also cover strikes on the replica bitlines, the four access-latch nodes and both of its guard-gate outputs, the RDONE chain, and 8 mismatch samples of the read bench. The drawn slice's own configuration passes DRC and LVS and misses its decision row on the extracted netlist (0.288 ns at tt, 0.432 ns at ss_cold, against 0.3 ns), which is listed in `signoff/pending`. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`, and doc/datasheet.md gives every row by corner.
+Our own rows are met in the same run. They cover the cell alone, its write margin and open-wordline strikes, the slice, the DOUT latch under strikes, the decoder, the sequencer from kit cells, start states, sensing interlocks, reset, power-up and the sense timeout. They also cover strikes on the replica bitlines, the four access-latch nodes and both of its guard-gate outputs, the RDONE chain, and 8 mismatch samples of the read bench. The full tables are build/signoff/noodice/spec/table.md and build/signoff/col_slice/spec/table.md after `make check`, and doc/datasheet.md gives every row by corner.
 
 ## Drawn slice
 
@@ -148,7 +162,7 @@ Each block's shortest testbench was run once, outside CI, at the crossings that 
 | replica_timeout | timeout_first_ns (at most 3) | 1.831 | 0.835 | 1.334 | 1.776 | 1.004 |
 | seq_tt | clk_to_ra_ns (at most 0.75) | 0.393 | 0.174 | 0.249 | 0.455 | 0.180 |
 
-Every count row (failed writes, cell upsets, also over 20 samples, slice read and sense errors, decoder one-hot errors) read zero at every crossing. The one miss is slice_decision_time at A: with a hot, slow NMOS the StrongARM latch regenerates about 30 ps more slowly than at -40 C, and a read of 1 decides in 0.310 ns. No locked corner has a slow NMOS at 125 C. The miss is listed in `signoff/pending`.
+Every count row (failed writes, cell upsets, also over 20 samples, slice read and sense errors, decoder one-hot errors) read zero at every crossing. The one miss was slice_decision_time at A: with a hot, slow NMOS the StrongARM latch of that tree regenerated about 30 ps more slowly than at -40 C, and a read of 1 decided in 0.310 ns. On the drawn slice as it is now, with the local SAE buffer and the resized sense amplifier, the same bench gives 0.291 ns at A (`signoff sim signoff/noodice.toml slice_sense --corner ss_cold --at temp=125`, extracted). The rest of the table has not been run again on the present netlists, and the crossings stay listed in `signoff/pending`.
 
 ## Differences from the specification
 
@@ -174,7 +188,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit e810889 took 72 minutes of wall time on 8 cores for `make check`, over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start only once the benches of the locked rows have started, about 31 minutes in, and take about 40 minutes at sf_cold. The four planted faults of the macro configuration then took another 9.5 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
+The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
 
 ## Layout of the repository
 

@@ -2,9 +2,9 @@
 
 noodice is a 64-word by 4-bit static memory macro on SKY130 for a spacecraft controller. Every bit is a 12-transistor DICE cell (dual interlocked storage cell), so a charge strike on any one of its four storage nodes is undone by the other three. A SPEED pin selects a fast mode for nominal parts, or a margin mode with a later sense enable and a wider bitline split for parts whose thresholds have drifted under total dose. The macro uses nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells only. The timing is self-timed, so precharge, wordline and sense enable are ordered by sensing the far end of a net and not by delays.
 
-The macro is not signed off. In the CI run of commit e810889 (`.ci/run` on a clean clone with an empty HOME, which runs `make check`) both configurations, signoff/noodice.toml and signoff/col_slice.toml, ended with the verdict SIGNOFF OPEN. Every planted fault failed its row in that run. The rows that keep the verdict open are listed under Open rows at the end.
+The macro is not signed off. Unless a table says otherwise, every figure here comes from the CI run of commit 4a845bd (`.ci/run` on a clean clone with an empty HOME, which runs `make check`). In that run signoff/col_slice.toml ended SIGNOFF PASS and signoff/noodice.toml SIGNOFF FAIL, because two rows of the strike bench at sf_cold missed (see Strike tolerance). Every planted fault failed its row. The rows that keep the verdict open are listed under Open rows at the end.
 
-Unless a table says otherwise, every figure here comes from that CI run and was simulated on the schematic, with estimated wire loads of 0.15 fF per um of metal. The only figures from an extracted layout are those of the drawn column slice in its own configuration. The model row compares the real-number model with the schematic in the same run. The timing diagram and the sweeps come from the model, outside CI, and each says so.
+The column slice is drawn, and every macro bench simulates four copies of its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads of 0.15 fF per um of metal. signoff's own tables mark the macro rows "on the schematic" because most of their blocks are schematics. The model row compares the real-number model with these transistor runs. The timing diagram and the sweeps come from the model, outside CI, and each says so.
 
 ## Organisation
 
@@ -15,7 +15,9 @@ The array has 16 rows of 16 columns. Bit b of a word is stored in column slice b
 | dice_cell | 12 transistors, X1 and X3 on BL, X2 and X4 on BLB. Restoring PMOS 1.26 x 0.18 um, access devices 0.64 um |
 | row_decoder | Two 2:4 predecoders, a static row select, four local wordline drivers a row (one for each column address), a matched READY path and one replica wordline driver for each tap |
 | replica | Fast and margin taps of two replica bitlines each with a NOR detector, the SAE driver, a sense timeout and the DICE access latch that holds PRE_N, with two guard-gate outputs |
-| col_slice (x 4) | Precharge for four columns, 4:1 transmission-gate mux, write driver, StrongARM sense amplifier with its input pair in common centroid, DICE DOUT latch |
+| col_slice (x 4) | Drawn by hand. Precharge for four columns, 4:1 transmission-gate mux, write driver, a local SAE buffer, StrongARM sense amplifier with its input pair in common centroid |
+| col_select | The column selects gated with SAE once for the four slices |
+| dout_latch (x 4) | DICE latch under each slice, set through SAE-gated stacks, DOUT through a guard gate, SPLIT once the latch holds the word |
 | sequencer | Input registers, the request flop and the column decode, synthesised to sky130_fd_sc_hd |
 
 ## Pins
@@ -57,8 +59,8 @@ A read runs as follows.
 
 1. CLK rises. The sequencer registers ADDR, DIN, WEB, CSB and SPEED and sets the request flop. The request sets the access latch, and PRE_N rises (precharge off).
 2. The decoder's column enable rises once PRE_N is high and READY, a copy of the slowest register and predecode path, has switched. The local drivers open the wordline of the addressed word, and the selected tap's replica wordline rises two gates ahead of it.
-3. The cells pull one bitline of each pair low. When both replica bitlines of the tap have fallen, its detector fires SAE and drops DONE_N, which closes the column enable and so the wordline. RDONE follows DONE_N and clears the request. SAE turns the mux off and fires the four StrongARM latches, and the DOUT latches take their decisions.
-4. PRE_N falls (precharge on) once RDONE has fired, both replica wordlines are below the NMOS threshold and every sense amplifier has split. A read whose sense amplifiers never split is ended by the sense timeout.
+3. The cells pull one bitline of each pair low. When both replica bitlines of the tap have fallen, its detector fires SAE and drops DONE_N, which closes the column enable and so the wordline. RDONE follows DONE_N and clears the request. SAE turns the column selects off once for all slices, each slice's local buffer fires its StrongARM latch, and the DOUT latches take their decisions.
+4. PRE_N falls (precharge on) once RDONE has fired, both replica wordlines are below the NMOS threshold and every DOUT latch holds its decision (SPLIT). A read whose latches never report is ended by the sense timeout, which outlasts the slowest decision and latch flip.
 
 The fast tap's replica bitlines fall early in the read. The margin tap's carry more than a column's load, so a margin read senses at least 0.5 ns later with a split at least 100 mV wider. A write follows the same order with WDEN gated by the decoder's enable, and it always ends on the margin tap, whatever SPEED says. DOUT holds the last word read through any write.
 
@@ -66,34 +68,34 @@ RST_N resets the access latch and the request, read and fast flags at once, so p
 
 ![Fast and margin read at tt](datasheet_timing.png)
 
-The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures in model/params_tt.txt, which the model bench measured on the schematic blocks at tt on the netlists of commit caad0a3 (`make model-params`, outside CI). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
+The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures in model/params_tt.txt, which the model bench measured at tt on the blocks with the extracted slices, on the netlists of commit 4a845bd (`make model-params`, outside CI). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
 
 ## Specification rows
 
-The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit e810889. A blank cell is a corner at which the row does not run. Note that the specification states read access and offset on the transistors with the extracted slice, while the macro benches still simulate the schematic slice, so those two rows are shown on the schematic only.
+The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit 4a845bd, on the macro with four extracted slices. A blank cell is a corner at which the row does not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.16 | 3.40 | 1.71 | 3.09 | 2.74 | schematic, read bench | met on the schematic |
-| Sense-amplifier offset sigma, untrimmed, 40 samples | at most 10 mV | 5.94 | | | | | schematic, offset bench | met on the schematic |
-| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1760 | 1591 | 1877 | 1606 | 1583 | schematic, read bench | met |
-| Checkerboard and inverse, far row and column, fast mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_fast | met |
-| Checkerboard and inverse, far row and column, margin mode | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, checker_margin | met |
-| Checkerboard and inverse, whole array, fast mode | 0 bits | 0 | | | | | schematic, array_p0 to array_p3 | met |
-| 40 fC strike on each node, both values | 0 bits | 0 | 0 | 0 | 0 | 0 | schematic, strike bench | met |
-| Standby current, clock stopped | at most 40 uA | | | 16.1 | | | schematic, leakage bench | met |
-| Fast-mode read energy per access | at most 5 pJ | 5.57 | | | | | schematic, read bench | missed |
-| Model's fast-mode access against the transistors | at most 15% | 1.89 | 1.96 | 1.70 | 1.62 | 3.33 | model against schematic, model bench | met |
+| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.22 | 3.53 | 1.74 | 3.21 | 2.78 | extracted slices, read bench | met |
+| Sense-amplifier offset sigma, untrimmed, 40 samples | at most 10 mV | 6.60 | | | | | extracted slice, offset bench | met |
+| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1641 | 1576 | 1791 | 1600 | 1521 | extracted slices, read bench | met |
+| Checkerboard and inverse, far row and column, fast mode | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, checker_fast | met |
+| Checkerboard and inverse, far row and column, margin mode | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, checker_margin | met |
+| Checkerboard and inverse, whole array, fast mode | 0 bits | 0 | | | | | extracted slices, array_p0 to array_p3 | met |
+| 40 fC strike on each node, both values | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, strike bench | met |
+| Standby current, clock stopped | at most 40 uA | | | 21.5 | | | extracted slices, leakage bench | met |
+| Fast-mode read energy per access | at most 5 pJ | 7.39 | | | | | extracted slices, read bench | missed |
+| Model's fast-mode access against the transistors | at most 15% | 0.13 | 0.24 | 0.36 | 1.23 | 2.10 | model against the transistors, model bench | met |
 | Self-checking sequencer bench around the model | 0 checks | 0 | | | | | model and sequencer RTL in Icarus, logic bench | met |
 | Sequencer outputs unknown after reset | 0 bits | 0 | | | | | RTL in Icarus | met |
 | Sequencer through the stock OpenROAD flow, router violations | 0 | 0 | | | | | routed sequencer | met |
 | Routed sequencer, worst setup or hold slack, 5% derate | at least 0 ns | 0.0889 | | | | | routed sequencer, ss_n40C_1v60 and ff_n40C_1v95 Liberty | met |
-| Margin-mode read access (stretch) | at most 12 ns | 3.24 | 4.89 | 2.61 | 4.23 | 4.26 | schematic, read bench | met |
-| 100 fC strike on each node, both values (stretch) | 0 bits | 18 | 20 | 16 | 18 | 8 | schematic, strike bench | missed |
+| Margin-mode read access (stretch) | at most 12 ns | 3.17 | 4.88 | 2.51 | 4.32 | 4.02 | extracted slices, read bench | met |
+| 100 fC strike on each node, both values (stretch) | 0 bits | 16 | 20 | 32 | 18 | 4 | extracted slices, strike bench | missed |
 
 Read access is taken from CLK at 50% to the slowest DOUT bit past 90% of VPWR (a 1) or 10% (a 0), the worse of reading 0 and 1 at the far cell. Each measured read follows a read of the opposite value, so DOUT always has an edge.
 
-The model row runs the block decks on the schematic at each corner, feeds their figures to the model and compares the model's fast-mode access with a transistor read of the far word at the same corner. The model's access is within 1.6 to 3.3% of the transistors', the worst at fs_hot. The logic bench runs the sequencer RTL inside the model in Icarus, and none of its 2305 checks failed.
+The model row runs the block decks (the extracted slices among them) at each corner, feeds their figures to the model and compares the model's fast-mode access with a transistor read of the far word at the same corner. The model's access is within 0.13 to 2.1% of the transistors', the worst at fs_hot. The logic bench runs the sequencer RTL inside the model in Icarus, and none of its checks failed.
 
 The flow rows time the routed sequencer at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners in one run, so they carry a tt label only. Timing uses a 5% derate and a minimum input delay of 0 ns on the data inputs, and it includes the preset and clear arcs of the request flop and their recovery and removal checks. The worst slack, 0.0889 ns, is a removal check at the RESET_B pin of the write flop, from RDONE, at the slow corner.
 
@@ -105,37 +107,42 @@ These are rows of our own from the same run. They hold the replica timing to its
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 1121 | 1093 | 1092 | 1248 | 852 | schematic, read bench |
-| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.968 | 1.17 | 0.818 | 1.02 | 1.25 | schematic, read bench |
-| Narrowest margin split less the widest fast split (mV) | at least 100 | 599 | 393 | 712 | 250 | 677 | schematic, read bench |
-| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.555 | 0.729 | 0.388 | 0.726 | 0.691 | schematic, read bench |
-| PRE_N falling to the bitline pair restored after a write (ns) | at most 2.5 | 0.892 | 1.41 | 0.641 | 1.33 | 0.897 | schematic, slice_rw |
-| Wordline to the 16th cell written (ns) | at most 1 | 0.0982 | 0.143 | 0.0827 | 0.113 | 0.159 | schematic, slice_rw |
-| Sense decision, SAE to SET_N or RESET_N, 60 mV split (ns) | at most 0.3 | 0.197 | 0.287 | 0.157 | 0.235 | 0.277 | schematic, slice_sense |
-| The same on the drawn slice (ns) | at most 0.3 | 0.288 | 0.432 | 0.232 | 0.355 | 0.409 | extracted layout, col_slice_sense |
+| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 902 | 914 | 892 | 1070 | 661 | extracted slices, read bench |
+| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.871 | 1.30 | 0.685 | 1.10 | 1.16 | extracted slices, read bench |
+| Narrowest margin split less the widest fast split (mV) | at least 100 | 625 | 531 | 807 | 467 | 771 | extracted slices, read bench |
+| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.657 | 0.781 | 0.455 | 0.714 | 0.736 | extracted slices, read bench |
+| PRE_N falling to the bitline pair restored after a write (ns) | at most 2.5 | 0.958 | 1.51 | 0.692 | 1.43 | 0.964 | extracted slice, slice_rw |
+| Wordline to the 16th cell written (ns) | at most 1 | 0.0975 | 0.143 | 0.0818 | 0.113 | 0.160 | extracted slice, slice_rw |
+| Sense decision, SAE to SET_N or RESET_N, 60 mV split (ns) | at most 0.3 | 0.206 | 0.289 | 0.160 | 0.254 | 0.262 | extracted slice, slice_sense (macro configuration) |
+| The same in the slice's own configuration (ns) | at most 0.3 | 0.207 | 0.287 | 0.159 | 0.258 | 0.262 | extracted slice, col_slice_sense |
+| SAE to DOUT at 50% through the DOUT latch (ns) | at most 1 | 0.563 | 0.863 | 0.433 | 0.768 | 0.712 | extracted slice, slice_sense |
+| Sense timeout: SAE to PRE_N falling with SPLIT held low (ns) | at most 3 | 1.66 | 2.42 | 1.35 | 2.18 | 2.13 | schematic periphery, replica_timeout |
 
-The fast-mode split at SAE is 0.85 to 1.25 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.25 to 0.71 V.
+The fast-mode split at SAE is 0.66 to 1.07 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.47 to 0.81 V. The sense amplifier decides from the global SAE, through each slice's two-inverter buffer, and both configurations give the same figure within 4 ps. The offset of each column address on the nominal extracted slice is 1.5 mV (rows offset_column0 to offset_column3, at most 5 mV each at tt), so the drawn data lines add no systematic offset that depends on the column.
 
 ![Bitline split at SAE by corner](datasheet_split.png)
 
-The drawn slice misses its decision time at ss_cold, sf_cold and fs_hot. With every wiring capacitor removed its devices still take 0.290 ns at ss_cold, and SAE rises twice as slowly through its 18 fF of wiring, so the sense amplifier and its SAE driver must be resized for the drawn load (Design failures, section Layout).
+The decision time is met at every corner on the drawn slice, by 11 ps at ss_cold.
 
-![Sense decision, schematic and drawn slice](datasheet_decision.png)
+![Sense decision on the drawn slice](datasheet_decision.png)
 
 ## Standby current and read energy
 
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Standby current of the whole macro | at most 40 uA | 16.1 uA | ff_hot (1.98 V, 125 C) | schematic, leakage bench, all 256 cells |
-| Read energy per fast read | at most 5 pJ | 5.57 pJ (missed) | tt (1.8 V, 27 C) | schematic, read bench, far variant |
+| Standby current of the whole macro | at most 40 uA | 21.5 uA | ff_hot (1.98 V, 125 C) | extracted slices, leakage bench, all 256 cells |
+| Read energy per fast read | at most 5 pJ | 7.39 pJ (missed) | tt (1.8 V, 27 C) | extracted slices, read bench, far variant |
+| Charge from one slice's supply over one read | at most 210 fC | 307 fC (missed) | tt | extracted slice, slice_sense |
 
 Standby is the average VPWR current from 20 to 40 ns of a transient with the clock stopped and every cell holding the checkerboard. Read energy is the charge drawn from VPWR over one 12 ns fast read cycle, precharge included, times VPWR, the largest of the measured fast reads. Each row runs only at the corner at which the specification states it, so there are no standby or energy figures at the other corners. The kit's standard-cell netlists carry no junction areas, so the sequencer and the pin buffers are simulated without drain junctions and their junction leakage is not in the standby figure.
 
-The read energy misses by about 11%. Wordlines are divided by column address and the replica closes them, but the selected bitline and data line still swing almost fully and the SAE net carries about 150 fF. The DICE access latch adds about 0.1 pJ, and its second guard-gate output another 0.09 pJ. Eight attempts and the budget by block are in Design failures, section Macro.
+The read energy misses by about 48%. It was 5.57 pJ with the schematic slice before the slice was restructured, 6.44 pJ with the new slice as a schematic and 7.39 pJ with four drawn slices. The local SAE buffer and the sense amplifier sized for the decision time on the drawn load take 307 fC a read from each slice's supply, against a budget of 210 fC. The attempts and the budget by block are in Design failures, sections Column slice and Macro.
 
 ## Strike tolerance
 
-The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.997 to 40.035 fC for the 40 fC strikes on the array in this run).
+The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.997 to 40.035 fC for the 40 fC strikes on the array in the CI run).
+
+In the CI run of commit 4a845bd two timing rows of the strike bench missed at sf_cold: the later fast reads there opened up to 0.14 ns sooner than the first one, from which the deck places its strikes, so the strikes meant for 0.7 of the pulse landed at its end (8 strikes on a closed wordline). The late strikes now go at 0.6 of the first pulse, and the strike bench rerun at every corner outside CI gives 0 strikes on a closed wordline, the latest at 0.79 to 0.90 of its own pulse, and the same upset counts as the CI run.
 
 The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on its 1-node. It flips at every corner, which shows that the benches can see an upset. The DICE cell under the same pulse does not.
 
@@ -144,14 +151,14 @@ The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on
 | Plain 6T latch of the cell's sizes | its 1-node | 40 fC | flips (1 of 1) | all five | schematic, the bench's own latch netlist |
 | DICE cell alone, in hold | X1 to X4, holding 0 and 1 (8) | 40 fC | 0 cells changed, every node back within 10% of its rail 0.225 to 0.329 ns after the strike | all five, and 20 mismatch samples at tt | schematic, cell_strike |
 | DICE cell alone, wordline open | X1 to X4, both values, 0.1 and 0.5 ns after the wordline (16) | 40 fC | 0 cells changed | all five, and 20 mismatch samples at tt | schematic, cell_strike_access |
-| Far-row cells in the macro | every node, both values, in hold and at about 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write | 40 fC | 0 bits | all five | schematic, strike bench |
-| The same (stretch) | as above | 100 fC | 8 to 20 bits | all five | schematic, strike bench |
-| DOUT latch | storage, stack and driver nodes, SET_N and RESET_N, in hold and during a read | 40 fC | 0 strikes that moved DOUT past half VPWR or changed the stored value | all five | schematic, latch_strike |
-| Replica bitlines | one bitline of the tap in use, as PRE_N rises or WL15 rises | 40 fC | 0 bits | all five | schematic, strike_replica |
-| Access latch storage nodes | active_a, active_b, active_n_a, active_n_b | 40 fC | 0 checks | sf_cold | schematic, strike_latch |
-| Access latch, first guard-gate output | active | 40 fC | 0 checks | sf_cold | schematic, strike_latch |
-| Access latch, second guard-gate output | active_2 | 40 fC | 0 checks | sf_cold | schematic, strike_chain |
-| RDONE chain | done_fast, done_margin, DONE_N, done, rdone_1, RDONE | 40 fC | 0 checks | sf_cold | schematic, strike_chain |
+| Far-row cells in the macro | every node, both values, in hold and at about 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write | 40 fC | 0 bits | all five | extracted slices, strike bench |
+| The same (stretch) | as above | 100 fC | 4 to 32 bits | all five | extracted slices, strike bench |
+| DOUT latch | storage, stack and driver nodes, SET_N and RESET_N, in hold and during a read | 40 fC | 0 strikes that moved DOUT past half VPWR or changed the stored value | all five | latch schematic under the extracted slice, latch_strike |
+| Replica bitlines | one bitline of the tap in use, as PRE_N rises or WL15 rises | 40 fC | 0 bits | all five | extracted slices, strike_replica |
+| Access latch storage nodes | active_a, active_b, active_n_a, active_n_b | 40 fC | 0 checks | sf_cold | extracted slices, strike_latch |
+| Access latch, first guard-gate output | active | 40 fC | 0 checks | sf_cold | extracted slices, strike_latch |
+| Access latch, second guard-gate output | active_2 | 40 fC | 0 checks | sf_cold | extracted slices, strike_chain |
+| RDONE chain | done_fast, done_margin, DONE_N, done, rdone_1, RDONE | 40 fC | 0 checks | sf_cold | extracted slices, strike_chain |
 
 A check in the access-latch and RDONE-chain rows is a read bit wrong or a clock edge with the precharge still off. The access latch has two guard-gate outputs, active and active_2, on its complement pair. The first precharge stage and the sense-enable NAND switch only when both outputs agree, and a strike on one of them leaves those stages holding. The second output costs about 0.09 pJ a read and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area (Design failures, section Strike).
 
@@ -159,17 +166,18 @@ The stages after that join are single nodes. These are pre_1 to pre_3 on the way
 
 ## Area
 
-Only the column slice is drawn. Its bounding box in build/layout/col_slice.gds, made by `make layout` from layout/col_slice.tcl, is 19.955 x 95.56 um, or 1906.9 um2, the same area that the col_slice configuration recorded in the CI run. In that run the slice passed DRC, with antenna rules not run, and matched its schematic in LVS (132 devices and 20 ports).
+Only the column slice is drawn. Its bounding box in build/layout/col_slice.gds, made by `make layout` from layout/col_slice.tcl, is 20 x 41.7 um, or 834 um2, the area that the col_slice configuration recorded in the CI run. In that run the slice passed DRC, with antenna rules not run, and matched its schematic in LVS (76 devices and 24 ports; the two dummy fingers are dropped as shorted). Its extracted wiring is 153 fF in all.
 
 The macro's area is an estimate, because the cell, the array, the decoder, the replica and the top are not drawn.
 
 | Block | How the area is made | Area (um2) |
 |---|---|---|
 | Array | 256 cells at an estimated 5 x 4 um, the slice's column pitch and the 64 um bitline of the array's wire estimates | 5120 |
-| Column slices | 4 x the drawn slice | 7628 |
-| Row decoder and replica | 736 devices (610 and 126, counted in their netlists) at the drawn slice's 14.4 um2 a device, routing included | 10630 |
+| Column slices | 4 x the drawn slice | 3336 |
+| DOUT latches and column-select gating | 184 devices (4 x 42 and 16, counted in their netlists) at the drawn slice's 10.4 um2 a device | 1910 |
+| Row decoder and replica | 602 devices (524 and 78, counted in their netlists with every gate expanded) at the drawn slice's 10.4 um2 a device, routing included | 6260 |
 | Sequencer | the routed die of 80 x 80 um set in synth/flow/config.mk | 6400 |
-| Total | sum of the blocks | about 29800 (0.030 mm2) |
+| Total | sum of the blocks | about 23000 (0.023 mm2) |
 
 The total leaves out the pin buffers, the wiring between blocks and the power grid, and assumes no floorplan losses.
 
@@ -190,23 +198,22 @@ Supply moves the fast access by 0.81 ns over its range and temperature by only 0
 
 ## Planted faults
 
-Each planted fault is a patch applied to a copy of the project, and the faults check passes when the patched copy fails the row named for it. In the CI run of commit e810889 the check passed 4 of 4 in the noodice configuration and 1 of 1 in col_slice.
+Each planted fault is a patch applied to a copy of the project, and the faults check passes when the patched copy fails the row named for it. In the CI run of commit 4a845bd the check passed 4 of 4 in the noodice configuration and 1 of 1 in col_slice.
 
 | Planted fault | Configuration | Row or check it must fail | Result with the fault |
 |---|---|---|---|
-| FAST_TAP inverted where the top feeds the decoder's tap select | noodice | model_agreement | 38.6% at fs_hot (model against schematic) |
-| The same | noodice | margin_later | -1.67 ns at ss_cold (schematic) |
+| FAST_TAP inverted where the top feeds the decoder's tap select | noodice | model_agreement | 37.2% at fs_hot |
+| The same | noodice | margin_later | -1.58 ns at ss_cold |
 | RDONE no longer clears the request | noodice | logic_bench | 927 checks failed (model and RTL) |
-| MN4 of the DICE cell gated from X3 instead of X1 | noodice | cell_strike_upsets | 2 cells at fs_hot (schematic) |
-| Gate of input finger XIN4A wired to DLB instead of DL in the drawn slice | col_slice | LVS | 61 nfet_01v8 in the layout against 60 in the schematic |
+| MN4 of the DICE cell gated from X3 instead of X1 | noodice | cell_strike_upsets | 2 cells at fs_hot (schematic cell) |
+| Gate of input finger XIN4A taken to DLB instead of DL in the drawn slice | col_slice | LVS | 29 nfet_01v8 in the layout against 28 in the schematic |
 
 ## Open rows
 
-The sign-off verdict stays SIGNOFF OPEN while any of these stands. Each is listed in signoff/pending with its reason.
+The sign-off verdict stays open while any of these stands. Each is listed in signoff/pending with its reason.
 
-- Read energy is 5.57 pJ at tt against 5 pJ (see Standby current and read energy).
-- The drawn slice's extracted decision time is 0.288 ns at tt, 0.232 ns at ff_hot, 0.355 ns at sf_cold, 0.409 ns at fs_hot and 0.432 ns at ss_cold, against 0.3 ns.
-- The macro benches still simulate the schematic slice. The extracted slice misses its decision time at three corners, its DOUT latch takes 1.35 ns from SAE at ss_cold (0.79 ns on the schematic), longer than the sense timeout, and it reads wrong in its own bench at ss_cold, sf_cold and fs_hot. Read access and offset are therefore not yet shown with the extracted slice, as the specification asks.
-- At the crossing of ss, 1.62 V and 125 C, run once outside CI on the schematic (README, section Crossings), the sense decision takes 0.310 ns against 0.3 ns. No locked corner has a slow NMOS at 125 C. A 6 um tail gave 0.301 ns, and the mend goes with the resizing of the sense amplifier for the drawn slice.
+- Read energy is 7.39 pJ at tt against 5 pJ (see Standby current and read energy).
+- The slice's supply charge over one read is 307 fC at tt against 210 fC.
+- The crossings of supply and temperature were run once outside CI on an earlier tree (README, section Crossings). On the drawn slice the sense decision takes 0.291 ns at ss, 1.62 V and 125 C against 0.3 ns, and the other blocks' crossings have not been run again.
 
-The stretch row for 100 fC strikes is missed (8 to 20 bits) and gates nothing. Later work is the hardening of the sequencer's registers, a drawn cell and a whole-macro extraction, and the quadrupled cell that also survives a stuck-open device.
+The stretch row for 100 fC strikes is missed (4 to 32 bits) and gates nothing. Later work is the hardening of the sequencer's registers, a drawn cell and a whole-macro extraction, and the quadrupled cell that also survives a stuck-open device.

@@ -131,3 +131,4 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   3. The same with 1.68 um set stacks and 0.84 um reset devices: the same counts, 5.48 pJ, and kept.
   4. A second guard gate on the complement pair gives active_2, and the first precharge stage and the sense-enable NAND take both copies, each with a pull-up and a pull-down that need both copies to agree, so one struck copy leaves them holding. No harm from active or active_2 (strike_latch and strike_chain at sf_cold, schematic, private runs and the CI run of commit e810889), and kept. It costs about 0.09 pJ a read (5.57 pJ at tt against 5.48 pJ) and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area.
   The stages after the join (pre_1 to pre_3, sense_en_n, sense_en and sae_n) are still single nodes. No row strikes them, and doubling them up to PRE_N and SAE would add about as much energy again.
+- On the macro with four extracted slices the strike bench missed two of its timing rows at sf_cold (CI run of commit 4a845bd): 8 strikes landed on a closed wordline and the latest came at 1.007 of its pulse. The fast reads of cycles 23, 24, 43 and 44 opened 0.14 ns sooner after their clock than the first fast read, which the calibration measures, and lasted 0.515 ns against 0.544 ns, so a strike at 0.7 of the first pulse landed at the end of theirs. The late strikes now go at 0.6 of the first pulse: 0 strikes on a closed wordline and the latest at 0.79 to 0.90 of its pulse at every corner (`signoff sim signoff/noodice.toml strike`, every corner, outside CI).
