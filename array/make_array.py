@@ -14,8 +14,10 @@ def real_cells(variant):
     """(row, column) of every cell that is simulated as transistors."""
     if variant == "full":
         return {(row, column) for row in range(ROWS) for column in range(COLUMNS)}
+    far_row = {(ROWS - 1, column) for column in range(COLUMNS)}
+    if variant == "row":
+        return far_row
     if variant == "far":
-        far_row = {(ROWS - 1, column) for column in range(COLUMNS)}
         far_columns = {(row, column) for row in range(ROWS) for column in range(3, COLUMNS, 4)}
         return far_row | far_columns
     if variant.startswith("p") and variant[1:] in ("0", "1", "2", "3"):
@@ -104,7 +106,7 @@ def storage_saves(variant):
     return "\n".join(lines) + "\n"
 
 
-VARIANTS = ("full", "far", "p0", "p1", "p2", "p3")
+VARIANTS = ("full", "far", "row", "p0", "p1", "p2", "p3")
 
 
 def main():

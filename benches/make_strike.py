@@ -29,6 +29,8 @@ NOMINAL_NS = {"fast": {"rise": 1.47, "width": 0.65, "pre": 0.99},
 # RDONE rising at 50% after the scheduled edge of a far-row read, about as at sf_cold.
 # Each deck measures it again, and only the order of the forced timepoints uses these.
 RDONE_NOMINAL_NS = {"fast": 2.67, "margin": 3.74}
+# SAE rising at 50% after the scheduled edge of a far-row fast read, about as at tt.
+SAE_NOMINAL_NS = {"fast": 1.67}
 TIMING = "strike_timing.txt"
 BASE_EDGES = ("rise", "width", "pre")
 
@@ -62,7 +64,7 @@ def cell_strike(row, column, index, charge_fc, fraction=None, delay_ns=None):
 
 
 def access_kind(cycle):
-    return "write" if cycle["op"] == "write" else cycle["mode"]
+    return cycle.get("kind") or ("write" if cycle["op"] == "write" else cycle["mode"])
 
 
 def parameter(kind, edge):
@@ -79,6 +81,10 @@ def strike_seconds(strike, timing, offset_ps=0.0):
         return start + timing[parameter(kind, "pre")] + strike["delay_ns"] * 1e-9
     if strike["after"] == "rdone":
         return start + timing[parameter(kind, "rdone")] + strike["delay_ns"] * 1e-9
+    if strike["after"] == "opening":
+        rise, sense = timing[parameter(kind, "rise")], timing[parameter(kind, "sae")]
+        return start + rise - OPENING_LEAD_NS * 1e-9 + strike["fraction"] * (
+            sense - rise + (OPENING_LEAD_NS + OPENING_TAIL_NS) * 1e-9)
     return start + strike["delay_ns"] * 1e-9
 
 
@@ -92,6 +98,10 @@ def strike_time(strike, offset_ps=0):
         return f"{{{start} + {parameter(kind, 'pre')} + {strike['delay_ns'] * 1e-9:.7e}}}"
     if strike["after"] == "rdone":
         return f"{{{start} + {parameter(kind, 'rdone')} + {strike['delay_ns'] * 1e-9:.7e}}}"
+    if strike["after"] == "opening":
+        rise, sense = parameter(kind, "rise"), parameter(kind, "sae")
+        return (f"{{{start} + {rise} - {OPENING_LEAD_NS * 1e-9:.7e} + {strike['fraction']:.6f} * "
+                f"({sense} - {rise} + {(OPENING_LEAD_NS + OPENING_TAIL_NS) * 1e-9:.7e})}}")
     return f"{(strike['clock_ns'] * 1e3 + strike['delay_ns'] * 1e3 + offset_ps) * 1e-12:.7e}"
 
 
@@ -132,7 +142,8 @@ def step_groups(cycles, strikes):
     for strike in strikes:
         group = groups.setdefault(strike["kind"] if strike["after"] else "hold", {})
         nominal = strike_seconds(strike, nominal_timing(strikes))
-        for corner in STEP_CORNERS_PS:
+        corners = OPENING_STEP_CORNERS_PS if strike["after"] == "opening" else STEP_CORNERS_PS
+        for corner in corners:
             group[round(nominal * 1e12 + corner, 1)] = strike_time(strike, corner)
     windows = groups.setdefault("windows", {})
     for cycle in cycles:
@@ -152,6 +163,8 @@ def timed_edges(strikes):
         names = edges.setdefault(strike["kind"], list(BASE_EDGES))
         if strike["after"] == "rdone" and "rdone" not in names:
             names.append("rdone")
+        if strike["after"] == "opening" and "sae" not in names:
+            names.append("sae")
     return edges
 
 
@@ -159,8 +172,12 @@ def nominal_timing(strikes=()):
     timing = {parameter(kind, edge): value * 1e-9 for kind, edges in NOMINAL_NS.items()
               for edge, value in edges.items()}
     for kind, edges in timed_edges(strikes).items():
+        for edge, value in NOMINAL_NS.get(kind, NOMINAL_NS["fast"]).items():
+            timing[parameter(kind, edge)] = value * 1e-9
         if "rdone" in edges:
             timing[parameter(kind, "rdone")] = RDONE_NOMINAL_NS[kind] * 1e-9
+        if "sae" in edges:
+            timing[parameter(kind, "sae")] = SAE_NOMINAL_NS.get(kind, SAE_NOMINAL_NS["fast"]) * 1e-9
     return timing
 
 
@@ -245,6 +262,9 @@ let pre_{kind} = pre_{kind}_at - {clock}e-9"""
 RDONE_MEASURE = """meas tran rdone_{kind}_at when v(xdut.rdone)=$&half rise=1 td={clock}n
 let rdone_{kind} = rdone_{kind}_at - {clock}e-9"""
 
+SAE_MEASURE = """meas tran sae_{kind}_at when v(xdut.sae)=$&half rise=1 td={clock}n
+let sae_{kind} = sae_{kind}_at - {clock}e-9"""
+
 
 def calibration(cycles, strikes):
     """Control lines that time the strikes, from the first far-row access of each kind."""
@@ -255,7 +275,8 @@ def calibration(cycles, strikes):
     firsts = {}
     for cycle in cycles:
         kind = access_kind(cycle)
-        if cycle["row"] == FAR_ROW and cycle["op"] in ("read", "write") and kind not in firsts:
+        if cycle.get("calibrate") or (cycle["row"] == FAR_ROW and cycle["op"] in ("read", "write")
+                                      and kind not in firsts):
             firsts[kind] = cycle
     missing = [kind for kind in kinds if kind not in firsts]
     if missing:
@@ -267,27 +288,31 @@ def calibration(cycles, strikes):
         measures.append(EDGE_MEASURES.format(**values))
         if "rdone" in edges[kind]:
             measures.append(RDONE_MEASURE.format(**values))
+        if "sae" in edges[kind]:
+            measures.append(SAE_MEASURE.format(**values))
     measures = "\n".join(measures)
     names = [parameter(kind, edge) for kind in kinds for edge in edges[kind]]
     updates = "\n".join(f"alterparam {name} = ${name}" .replace("$", "$&") for name in names)
     return CALIBRATION.format(stop=stop, measures=measures, names=" ".join(names), updates=updates)
 
 
-def deck(name, title, cycles, stop_ns, signals, strikes):
+def deck(name, title, variant, cycles, stop_ns, signals, strikes, options=None):
     prelude = calibration(cycles, strikes)
-    text = stimulus.deck(name, title, "far", stop_ns, signals, measures=charge_measures(strikes) + "\n",
+    text = stimulus.deck(name, title, variant, stop_ns, signals, measures=charge_measures(strikes) + "\n",
                          prelude=prelude + "\n" if prelude else "")
+    if options:
+        text = text.replace("\n.control\n", f"\n{options}\n\n.control\n", 1)
     return text.replace(stimulus.HEADER, HEADER)
 
 
-def write_strike_bench(name, title, operations, signals, out=HERE):
-    cycles, stop = stimulus.schedule("far", operations)
+def write_strike_bench(name, title, operations, signals, out=HERE, variant="far", options=None):
+    cycles, stop = stimulus.schedule(variant, operations)
     strikes = place_strikes(cycles)
-    plan = {"bench": name, "variant": "far", "stop_ns": stop, "cycles": cycles, "strikes": strikes}
+    plan = {"bench": name, "variant": variant, "stop_ns": stop, "cycles": cycles, "strikes": strikes}
     netlist = stimulus.stimulus_netlist(stimulus.levels(cycles)).replace(stimulus.HEADER, HEADER)
     (out / "stimulus" / f"{name}.spice").write_text(netlist + strike_netlist(cycles, strikes))
     (out / "stimulus" / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
-    (out / f"{name}.sp").write_text(deck(name, title, cycles, stop, signals, strikes))
+    (out / f"{name}.sp").write_text(deck(name, title, variant, cycles, stop, signals, strikes, options))
     return plan
 
 
@@ -374,6 +399,62 @@ def strike_sequence():
     """Hold strikes on the far column, then strikes on the far row with its wordline
     open, at 40 fC and then at 100 fC."""
     return hold_sequence() + timing_accesses() + access_sequence(40) + access_sequence(100)
+
+
+# STRIKES AS THE WORDLINE OPENS
+
+# Each node of a far-row word is struck in a fast read, holding 1 and holding 0, with the
+# onset stepped from before the wordline rises to just past SAE. The strike then drains
+# the bitline through its open access device while the cell is still splitting the pair.
+OPENING_STEPS = 50  # under 10 ps apart at ss_cold, whose opening is the longest
+OPENING_LEAD_NS = 0.04   # first onset before the wordline at 50%
+OPENING_TAIL_NS = 0.02   # last onset after SAE at 50%
+OPENING_WORDS = {1: 0, 0: 1}    # far-row column address holding each value in the checkerboard
+# The reads of the two words open their wordlines up to 40 ps apart at ss_cold, so each
+# word's reads are an access kind of their own with their own measured edges.
+OPENING_KINDS = {0: "open0", 1: "open1"}
+OPENING_STEP_CORNERS_PS = (0, 2, 5, 10, 20, 40, 80, 160)
+# At the default truncation-error tolerance the calibration read's wordline came 108 ps
+# late and its SAE 44 ps later still at ss_cold, against a 10 ps step limit. At trtol=1
+# both are within 3 ps of it, with a quarter of its timepoints.
+OPENING_OPTIONS = ".option trtol=1"
+
+
+def opening_strikes(value, fraction):
+    """The four cells of the word holding value, bit b struck on X(b + 1)."""
+    column = OPENING_WORDS[value]
+    strikes = []
+    for bit in range(4):
+        strike = cell_strike(FAR_ROW, 4 * bit + column, bit + 1, 40)
+        strike.update(after="opening", fraction=fraction)
+        strikes.append(strike)
+    return strikes
+
+
+def opening_read(value, **options):
+    read = op("read", FAR_ROW, OPENING_WORDS[value], "fast", **options)
+    read["kind"] = OPENING_KINDS[value]
+    return read
+
+
+def opening_sequence():
+    """Fast reads of the far row alternating 0000 and 1111, every one struck after the
+    first four, then both words read back.
+
+    The first reads after reset open the wordline up to 30 ps off the later ones, so
+    the deck times each word's sweep from its second unstruck read."""
+    operations = [opening_read(value) for value in (0, 1, 0, 1)]
+    for read in operations[2:]:
+        read["calibrate"] = True
+    for step in range(OPENING_STEPS):
+        fraction = step / (OPENING_STEPS - 1)
+        for value in (0, 1):
+            operations.append(opening_read(value, measure=True, strike=opening_strikes(value, fraction)))
+    for value in (0, 1):
+        read = opening_read(value, measure=True)
+        read["readback"] = True
+        operations.append(read)
+    return operations
 
 
 # REPLICA STRIKES
@@ -509,6 +590,8 @@ def main():
     signals = stimulus.SIGNALS
     write_strike_bench("strike", "40 and 100 fC strikes in hold and with the wordline open", strike_sequence(),
                        signals)
+    write_strike_bench("strike_opening", "40 fC strikes as the wordline opens in fast reads", opening_sequence(),
+                       signals + ["xdut.sae"], variant="row", options=OPENING_OPTIONS)
     write_strike_bench("strike_replica", "40 fC strikes on the replica bitlines", replica_sequence(),
                        signals + ["xdut.rdone"])
     # Two decks, so that CI runs them side by side

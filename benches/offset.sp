@@ -50,13 +50,27 @@ CBLB3 blb3 0 25f
 .include slice_fixture.spice
 .ic v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
-.save v(dout)
-.tran 50p {stop}
+.save v(dout) v(vpwr)
 
 * FIRST ONE
-* A first 1 on the first edge means the offset is beyond the ramp, which is printed as 1000 mV to fail the row.
-.meas tran flip when v(dout)='vdd/2' rise=1
-.meas tran edge param='floor((flip-first)/period)'
-.meas tran offset_mv param='edge > 0 ? (start+(edge-0.5)*step)*1e3 : 1000'
+* The first SAE edge after which DOUT reads 1 gives the offset. A 1 on the very first
+* edge means the offset is beyond the ramp, which is printed as 1000 mV to fail the row.
+* The decision needs a 10 ps step: at 50 ps the sigma read about 1 mV low, and at 5 ps
+* it moves by under 0.5 mV. The run stops once DOUT passes 1 V, above half VPWR at every
+* corner, because nothing after the first flip is measured. The ramp's first edge,
+* period, start and step are repeated here from the .param lines above.
+.control
+stop when v(dout) > 1.0
+tran 10p 245n
+let half = 0.5 * v(vpwr)[0]
+let flip = 0
+meas tran flip when v(dout)=$&half rise=1
+let edge = floor((flip - 2e-9) / 3e-9)
+let offset_mv = 1000
+if edge > 0
+  let offset_mv = (-0.040 + (edge - 0.5) * 0.001) * 1e3
+end
+echo "offset_mv = $&offset_mv"
+.endc
 
 .end

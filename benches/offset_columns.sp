@@ -61,15 +61,17 @@ CBLB3 blb3 0 25f
 .save v(dout) v(vpwr)
 
 * FIRST ONE
-* As in the offset bench: the first SAE edge after which DOUT reads 1 gives the offset,
-* and a 1 on the very first edge prints 1000 mV to fail the row. The ramp's first edge,
-* period, start and step are repeated here from the .param lines above.
+* As in the offset bench, at its 10 ps step and stopping once DOUT passes 1 V: the first
+* SAE edge after which DOUT reads 1 gives the offset, and a 1 on the very first edge
+* prints 1000 mV to fail the row. The ramp's first edge, period, start and step are
+* repeated here from the .param lines above. A stop set before reset does not survive it.
 .control
 let column = 0
 while column < 4
   alterparam col = $&column
   reset
-  tran 50p 245n
+  stop when v(dout) > 1.0
+  tran 10p 245n
   let half = 0.5 * v(vpwr)[0]
   let flip = 0
   meas tran flip when v(dout)=$&half rise=1

@@ -128,6 +128,58 @@ def access_figures(signals, plan, vdd, timing):
             "strikes_wl_low": strikes_outside_wordline(signals, plan, vdd, timing)}
 
 
+# STRIKES AS THE WORDLINE OPENS
+
+def opening_offsets(signals, plan, vdd, timing):
+    """Each strike's onset less the wordline rising that the deck placed it from, less
+    its own read's wordline rising and less its own read's SAE rising, all at 50%, in
+    seconds, as lists keyed by (stored value, node index)."""
+    cycles = plan["cycles"]
+    series = {}
+    for strike in plan["strikes"]:
+        if strike["after"] != "opening":
+            continue
+        cycle = cycles[strike["cycle"]]
+        onset = strike_time(strike, timing)
+        placed = cycle["clock_ns"] * 1e-9 + timing[parameter(strike["kind"], "rise")]
+        rise = rising_edge(signals, cycle, wordline(cycle), vdd)
+        sense = rising_edge(signals, cycle, "xdut.sae", vdd)
+        index = int(strike["node"].rsplit(".x", 1)[1])
+        stored = strike["holds"] if index in (1, 3) else 1 - strike["holds"]
+        series.setdefault((stored, index), []).append((onset - placed, onset - rise, onset - sense))
+    if not series:
+        raise MeasureError("no strike follows the wordline's opening")
+    return series
+
+
+def opening_figures(signals, plan, vdd, timing):
+    """Wrong bits of the struck reads and of the reads back, and how the onsets cover
+    the opening, each the worst over the node series: the widest step between
+    neighbouring onsets as placed, the widest distance of a read's own wordline from
+    the one they were placed from, the shortest lead on the own wordline and the least
+    reach past the own SAE."""
+    cycles = plan["cycles"]
+    struck = [cycle for cycle in cycles if cycle["op"] == "read" and cycle.get("strike")]
+    back = [cycle for cycle in cycles if cycle.get("readback")]
+    if not struck or not back:
+        raise MeasureError("no struck read or no read back")
+    series = opening_offsets(signals, plan, vdd, timing)
+    steps, shifts = [], []
+    for (stored, index), offsets in series.items():
+        placed = sorted(offset[0] for offset in offsets)
+        if len(placed) < 2:
+            raise MeasureError(f"X{index} holding {stored} is struck at one onset only")
+        steps.append(max(later - earlier for earlier, later in zip(placed, placed[1:])))
+        shifts += [abs(after_placed - after_rise) for after_placed, after_rise, _ in offsets]
+    return {"errors": measure.read_errors(signals, struck, vdd),
+            "readback_errors": measure.read_errors(signals, back, vdd),
+            "series": len(series),
+            "step_max_ps": max(steps) * 1e12,
+            "shift_max_ps": max(shifts) * 1e12,
+            "lead_ns": min(-min(offset[1] for offset in offsets) for offsets in series.values()) * 1e9,
+            "past_sae_ns": min(max(offset[2] for offset in offsets) for offsets in series.values()) * 1e9}
+
+
 # REPLICA STRIKES
 
 def rdone_delays(signals, cycles, vdd):
@@ -229,6 +281,8 @@ def figures(bench, plan, signals, storage, timing=None):
     if bench == "strike":
         result = upsets(signals, cycles, vdd)
         result.update(access_figures(signals, plan, vdd, timing))
+    elif bench == "strike_opening":
+        result = opening_figures(signals, plan, vdd, timing)
     elif bench == "strike_replica":
         result = replica_figures(signals, plan, vdd, timing)
     elif bench in ("strike_latch", "strike_chain"):
@@ -246,7 +300,8 @@ def compute(bench, plan, signals, storage, folder):
 
 
 def main(argv=None):
-    return measure.run(argv, "strike_measure", compute, ["strike", "strike_replica", "strike_latch", "strike_chain"])
+    return measure.run(argv, "strike_measure", compute, ["strike", "strike_opening", "strike_replica", "strike_latch",
+                                                                "strike_chain"])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added three cases (R2-1 to R2-3). The first cut was then read as built, with short runs of its own (R3-1 to R3-13), and the revised plan once more by a fresh reader (D-1 to D-6). The design with the slice drawn was read a third time, with the drawn slice's extracted netlist simulated (R4-1 to R4-7).
+The plan was reviewed before design by readers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table below restates each finding in our terms, with the run that covers it. A second reading of the plan added three cases (R2-1 to R2-3). The first cut was then read as built, with short runs of its own (R3-1 to R3-13), and the revised plan once more by a fresh reader (D-1 to D-6). The design with the slice drawn was read a third time, with the drawn slice's extracted netlist simulated (R4-1 to R4-7). Faults found later in our own runs are F-1 and F-2.
 
 "Project row" means a row of our own in ``signoff/noodice.toml``. Status of each row (met, unmet, not built) is kept in ``signoff/pending`` and in the results table of the README.
 
@@ -229,3 +229,13 @@ The plan was reviewed before design by readers who had no part in it. They worke
      - CI takes over an hour, two strike decks run about 40 minutes each, and eight far-variant runs fill most of the machine's memory.
      - Not fixed yet.
      - The wall time of ``.ci/run`` in the README.
+   * - F-1
+     - minor
+     - At a 50 ps step the offset benches read sigma 6.60 mV and each column 1.5 mV, not 7.79 and 2.5 mV.
+     - Both decks run at 10 ps, and 5 ps gives 7.85 and 2.5 mV.
+     - ``offset``, ``offset_columns``
+   * - F-2
+     - serious
+     - 40 fC on a 1-node 10 to 50 ps after the wordline opens read a bit wrong in a fast read at ss_cold.
+     - Fast-tap capacitor 3.0 um, SAE 0.12 ns later.
+     - ``strike_opening``, every corner.

@@ -26,9 +26,12 @@ XCAP VGND RBL VGND VGND sky130_fd_pr__nfet_01v8 w={cap_margin_w} l=2.5 ad=0 as=0
 .ends replica_margin
 
 * The tap capacitors' widths are defaults on the .subckt line, not a .param in its body,
-* so that ngspice can skip a second copy of this block in a netlist that holds the top
+* so that ngspice can skip a second copy of this block in a netlist that holds the top.
+* A 40 fC strike on a 1-node as the wordline opens drains the high bitline through the
+* struck node's access device while the cell recovers, so the fast tap's capacitor is
+* sized for that recovery at ss_cold and not for the smallest split.
 .subckt replica RWL_FAST RWL_MARGIN PCH_REQ RST_N SAE_EN SPLIT0 SPLIT1 SPLIT2 SPLIT3 PRE_N DONE_N RDONE SAE
-+ VPWR VGND cap_fast_w=0.5 cap_margin_w=16.0
++ VPWR VGND cap_fast_w=3.0 cap_margin_w=16.0
 
 * FAST TAP, TWO BITLINES
 Xfast_a rbl_fa RWL_FAST PRE_N VPWR VGND replica_fast

@@ -2,8 +2,10 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import make_strike  # noqa: E402
 import measure  # noqa: E402
 import strike_measure  # noqa: E402
 from measure_files import run_command  # noqa: E402
@@ -292,6 +294,17 @@ class Timing(unittest.TestCase):
             path.write_text(text + "rdone_fast = 2.5e-09\n")
             self.assertEqual(strike_measure.read_timing(path, strikes)["rdone_fast"], 2.5e-9)
 
+    def test_sae_needed_by_strikes_at_the_opening(self):
+        text = "rise_fast = 1.5e-09\nwidth_fast = 6.5e-10\npre_fast = -1.25e-10\n"
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / strike_measure.TIMING
+            path.write_text(text)
+            strikes = [{"after": "opening", "kind": "fast"}]
+            with self.assertRaises(measure.MeasureError):
+                strike_measure.read_timing(path, strikes)
+            path.write_text(text + "sae_fast = 1.8e-09\n")
+            self.assertEqual(strike_measure.read_timing(path, strikes)["sae_fast"], 1.8e-9)
+
     def test_missing_or_garbled_fails(self):
         with self.assertRaises(OSError):
             self.read(None)
@@ -409,3 +422,112 @@ class ControlFiles(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OpeningStrikes(unittest.TestCase):
+    EDGES = [5.0, 17.0, 29.0, 41.0, 53.0]
+
+    def setUp(self):
+        # onsets from 50 ps before the wordline to 20 ps past SAE
+        for name, value in (("OPENING_LEAD_NS", 0.05), ("OPENING_TAIL_NS", 0.02)):
+            patcher = mock.patch.object(make_strike, name, value)
+            patcher.start()
+            self.addCleanup(patcher.stop)
+    # as the deck would measure them: wordline 2.1 ns and SAE 2.4 ns after the clock edge
+    TIMING = {"rise_fast": 2.1 * NS, "width_fast": 0.8 * NS, "pre_fast": 1.0 * NS, "sae_fast": 2.4 * NS}
+
+    def signals(self, wordline_ns=(2.0,) * 5, wrong=()):
+        # WL15_0 and WL15_1 cross half VPWR at the edge plus the delay plus 0.1 ns, SAE
+        # 0.3 ns later; DOUT3 is wrong in the reads numbered in wrong
+        starts = [edge + delay for edge, delay in zip(self.EDGES, wordline_ns)]
+        waves = {"clk": clock(self.EDGES), "xdut.wl15_0": pulses(starts[0::2]),
+                 "xdut.wl15_1": pulses(starts[1::2]), "xdut.sae": pulses([start + 0.3 for start in starts])}
+        for bit in range(4):
+            corners = [(0, 0)]
+            for number, edge in enumerate(self.EDGES):
+                level = (number + 1) % 2 * VDD
+                if bit == 3 and number in wrong:
+                    level = VDD - level
+                corners += [(edge + 4.0, corners[-1][1]), (edge + 4.2, level)]
+            waves[f"dout{bit}"] = corners + [(STOP_NS, corners[-1][1])]
+        return sample(waves)
+
+    def plan(self, fractions=(0.0, 0.5, 1.0, 0.25)):
+        """Reads of 1111 at column address 0 and 0000 at 1, each struck at its fraction
+        of the sweep, then one read back."""
+        cycles, strikes = [], []
+        for number, edge in enumerate(self.EDGES):
+            value = (number + 1) % 2
+            cycle = read(edge, [value] * 4, column=1 - value)
+            if number < len(fractions):
+                cycle["strike"] = True
+                for bit in range(4):
+                    index = bit + 1
+                    strikes.append({"node": f"xdut.xarray.xr15c{4 * bit + 1 - value}.x{index}",
+                                    "holds": value if index in (1, 3) else 1 - value, "after": "opening",
+                                    "kind": "fast", "fraction": fractions[number], "delay_ns": None,
+                                    "cycle": number, "clock_ns": edge})
+            else:
+                cycle["readback"] = True
+            cycles.append(cycle)
+        return {"cycles": cycles, "strikes": strikes}
+
+    def test_known_offsets(self):
+        series = strike_measure.opening_offsets(self.signals(), self.plan(), VDD, self.TIMING)
+        self.assertEqual(sorted(series), [(0, 1), (0, 2), (0, 3), (0, 4), (1, 1), (1, 2), (1, 3), (1, 4)])
+        # onset at the edge plus 2.05 ns plus the fraction of 0.37 ns, against the placed
+        # and the own wordline at 2.1 ns and SAE at 2.4 ns
+        rounded = [tuple(round(offset / NS, 4) for offset in offsets) for offsets in series[(1, 2)]]
+        self.assertEqual(rounded, [(-0.05, -0.05, -0.35), (0.32, 0.32, 0.02)])
+        self.assertEqual([round(offsets[1] / NS, 4) for offsets in series[(0, 3)]], [0.135, 0.0425])
+
+    def test_figures(self):
+        result = strike_measure.opening_figures(self.signals(), self.plan(), VDD, self.TIMING)
+        self.assertEqual(result["errors"], 0)
+        self.assertEqual(result["readback_errors"], 0)
+        self.assertEqual(result["series"], 8)
+        self.assertAlmostEqual(result["step_max_ps"], 370, delta=1)
+        self.assertAlmostEqual(result["shift_max_ps"], 0, delta=1)
+        self.assertAlmostEqual(result["past_sae_ns"], -0.165, delta=0.002)
+        self.assertAlmostEqual(result["lead_ns"], -0.0425, delta=0.002)
+
+    def test_worst_series_in_both_orders(self):
+        for fractions in ((0.0, 1.0, 0.5, 0.5), (1.0, 0.0, 0.5, 0.5)):
+            result = strike_measure.opening_figures(self.signals(), self.plan(fractions), VDD, self.TIMING)
+            self.assertAlmostEqual(result["lead_ns"], -0.135, delta=0.002)
+            self.assertAlmostEqual(result["past_sae_ns"], -0.165, delta=0.002)
+        for fractions in ((0.0, 0.0, 1.0, 0.5), (0.0, 0.0, 0.5, 1.0)):
+            result = strike_measure.opening_figures(self.signals(), self.plan(fractions), VDD, self.TIMING)
+            self.assertAlmostEqual(result["step_max_ps"], 370, delta=1)
+
+    def test_measured_edges_move_the_offsets(self):
+        # the wordline and SAE of the read at 29 ns come 0.1 ns late
+        signals = self.signals((2.0, 2.0, 2.1, 2.0, 2.0))
+        series = strike_measure.opening_offsets(signals, self.plan(), VDD, self.TIMING)
+        self.assertEqual([tuple(round(offset / NS, 4) for offset in offsets) for offsets in series[(1, 1)]],
+                         [(-0.05, -0.05, -0.35), (0.32, 0.22, -0.08)])
+        result = strike_measure.opening_figures(signals, self.plan(), VDD, self.TIMING)
+        self.assertAlmostEqual(result["shift_max_ps"], 100, delta=1)
+        self.assertAlmostEqual(result["step_max_ps"], 370, delta=1)
+        # the deck measured SAE 0.1 ns later, which spreads the onsets over 0.47 ns
+        timing = dict(self.TIMING, sae_fast=2.5 * NS)
+        series = strike_measure.opening_offsets(signals, self.plan(), VDD, timing)
+        self.assertEqual([tuple(round(offset / NS, 4) for offset in offsets) for offsets in series[(1, 1)]],
+                         [(-0.05, -0.05, -0.35), (0.42, 0.32, 0.02)])
+
+    def test_wrong_bits_counted_apart(self):
+        result = strike_measure.opening_figures(self.signals(wrong=(1,)), self.plan(), VDD, self.TIMING)
+        self.assertEqual((result["errors"], result["readback_errors"]), (1, 0))
+        result = strike_measure.opening_figures(self.signals(wrong=(4, 2)), self.plan(), VDD, self.TIMING)
+        self.assertEqual((result["errors"], result["readback_errors"]), (1, 1))
+
+    def test_missing_sae_read_back_or_step_fails(self):
+        signals = self.signals()
+        del signals["xdut.sae"]
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.opening_figures(signals, self.plan(), VDD, self.TIMING)
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.opening_figures(self.signals(), self.plan((0.0, 0.5, 1.0, 0.5, 0.0)), VDD, self.TIMING)
+        # one onset for the reads of 0000 is no sweep
+        with self.assertRaises(measure.MeasureError):
+            strike_measure.opening_figures(self.signals(), self.plan((0.0, 0.5, 1.0)), VDD, self.TIMING)

@@ -38,7 +38,7 @@ Every block is transistors in ngspice: custom timing gates in the decoder, the r
 | col_select | netlist/col_select.spice | the column selects gated with SAE once for all four slices (COL_N0 to COL_N3) |
 | dout_latch | netlist/dout_latch.spice | one a bit under its slice: a DICE latch set through SAE-gated stacks, DOUT through a guard gate, and SPLIT once the pair that was not forced has risen |
 | sequencer | rtl/sequencer.sv | input registers, request flop cleared by RDONE or RST_N, read and fast flags cleared by RST_N, column decode; Yosys maps it to sky130_fd_sc_hd |
-| dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells) and part variants, with .ic on every real cell |
+| dice_array | array/make_array.py | full, far (row 15 and column address 3, 76 cells), row (row 15 alone) and part variants, with .ic on every real cell |
 | noodice | netlist/noodice.spice | the top, with kit buffers on SEL and DIN and wire-load estimates on every inter-block net |
 
 Wire loads outside the drawn slice are estimates at 0.15 fF per um of metal, drawn as labelled capacitors. The slice carries no estimates. Every macro bench takes four copies of its extracted netlist, capacitance only. The kit's sky130_fd_sc_hd SPICE netlists carry no junction areas, so the kit cells in the sequencer and the pin buffers are simulated without drain junctions.
@@ -47,7 +47,7 @@ Wire loads outside the drawn slice are estimates at 0.15 fF per um of metal, dra
 
 A wordline is divided by column address. WLr_c opens the cells of row r at columns c, c + 4, c + 8 and c + 12, which are the four bits of one word, so a read discharges four bitlines and a write has no half-selected cell. The decoder's column enable for address c rises once PRE_N is high and READY has switched, and its local drivers open the wordline. The chosen tap's replica wordline rises two gates ahead of it, because a quarter-size copy of the column enable drives it directly.
 
-The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the bitline is still about 1 V off the rail and the margin tap can widen the split. A write always ends on the margin tap. SAE turns the column selects off once, in col_select, and each slice's local buffer fires its StrongARM. The DOUT latches take the result, and each raises SPLIT once its unforced pair of storage nodes has risen, so SPLIT says that the latch holds the word. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every SPLIT has risen or a sense timeout has passed. The timeout is six long-channel inverters, longer than the slowest decision and latch flip. RST_N ends any access at once.
+The fast tap's replica bitlines each carry one replica cell against a small load and fall early in the read. The margin tap's carry one replica cell against more than a column's load and its data line, so a margin read senses at least 0.5 ns later. When both bitlines of a tap have fallen, the tap's detector fires SAE through one compound gate and the SAE driver, and drops DONE_N, which closes the column enable and so the wordline. The replica wordline's lead makes up for these gates, so SAE comes while the far bitline is still falling and the margin tap can widen the split. The fast tap's capacitor is sized so that a cell struck on a 1-node as its wordline opens has recovered enough by SAE (see Results). A write always ends on the margin tap. SAE turns the column selects off once, in col_select, and each slice's local buffer fires its StrongARM. The DOUT latches take the result, and each raises SPLIT once its unforced pair of storage nodes has risen, so SPLIT says that the latch holds the word. The access ends, and precharge returns, once RDONE has fired, both replica wordlines are below the NMOS threshold and every SPLIT has risen or a sense timeout has passed. The timeout is six long-channel inverters, longer than the slowest decision and latch flip. RST_N ends any access at once.
 
 ## Model
 
@@ -87,20 +87,21 @@ The minimum clock period is 12 ns in fast mode and 20 ns in margin mode.
 
 ## Results
 
-Every macro bench simulates four copies of the drawn slice's extracted netlist (capacitance only). The other blocks are simulated as drawn in SPICE or xschem with estimated wire loads. The model row compares the model with those transistor runs. The figures come from the CI run of commit 4a845bd (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). signoff/col_slice.toml ended SIGNOFF PASS. signoff/noodice.toml ended SIGNOFF FAIL in that run, because two timing rows of the strike bench missed at sf_cold (below), and every other failure was listed in `signoff/pending`. Every planted fault failed its row. signoff's own table marks the macro rows "on the schematic" because most of their blocks are schematics. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at.
+Every macro bench simulates four copies of the drawn slice's extracted netlist (capacitance only). The other blocks are simulated as drawn in SPICE or xschem with estimated wire loads. The model row compares the model with those transistor runs. The figures come from the CI run of commit 4a845bd (`.ci/run` on a clean clone with an empty HOME, which runs `make check` and so `signoff run` on signoff/noodice.toml and signoff/col_slice.toml). signoff/col_slice.toml ended SIGNOFF PASS. signoff/noodice.toml ended SIGNOFF FAIL in that run, because two timing rows of the strike bench missed at sf_cold (below), and every other failure was listed in `signoff/pending`. Every planted fault failed its row. signoff's own table marks the macro rows "on the schematic" because most of their blocks are schematics. The bench that makes each figure is named in parentheses, and the result is the worst over the corners that the row runs at. The fast tap's capacitor has since been widened from 0.5 to 3.0 um, which moves the figures of the read and model benches. Those rows, and the rows of the new strike_opening bench, come from runs outside CI at every corner on the present netlists (`signoff sim signoff/noodice.toml read --samples 0`, `model` and `strike_opening`). The other figures were not rerun with the wider capacitor. The two offset figures are the other exception. They come from runs of `offset` (40 samples) and `offset_columns` at tt outside CI, at the decks' 10 ps step (`signoff sim signoff/noodice.toml offset --corner tt --samples 40`), and a 5 ps step moves neither by 0.5 mV.
 
 | Row | Limit | Result | Worst corner | Status |
 |---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.53 ns | ss_cold | met |
-| Sense-amplifier offset sigma, 40 samples, extracted slice (offset) | at most 10 mV | 6.60 mV | tt | met |
+| Fast-mode read access, CLK to DOUT valid (read) | at most 6 ns | 3.58 ns | ss_cold | met |
+| Sense-amplifier offset sigma, 40 samples, extracted slice, common mode VPWR - 0.05 V (offset) | at most 10 mV | 7.79 mV | tt | met |
 | Margin-mode bitline split at sense enable (read) | at least 100 mV | 1521 mV | fs_hot | met |
 | Checkerboard, far row and column, fast mode (checker_fast) | 0 bits | 0 | all five | met |
 | Checkerboard, far row and column, margin mode (checker_margin) | 0 bits | 0 | all five | met |
 | Whole array, column addresses 0 to 3 (array_p0 to array_p3) | 0 bits | 0 | tt | met |
 | 40 fC strike on each node, both values, in hold and with the wordline open (strike) | 0 bits | 0 | all five | met |
+| 40 fC strike on each node, both values, as the wordline opens in a fast read, onset in steps under 10 ps (strike_opening) | 0 bits | 0 | all five | met |
 | Standby leakage (leakage) | at most 40 uA | 21.5 uA | ff_hot | met |
-| Fast-mode read energy (read) | at most 5 pJ | 7.39 pJ | tt | missed, pending |
-| Model's fast-mode access against the transistors (model) | at most 15% | 2.10% | fs_hot | met |
+| Fast-mode read energy (read) | at most 5 pJ | 7.54 pJ | tt | missed, pending |
+| Model's fast-mode access against the transistors (model) | at most 15% | 2.04% | fs_hot | met |
 | Logic bench around the model (logic) | 0 checks | 0 | | met |
 | Sequencer reset test, Icarus (logic) | 0 bits | 0 | | met |
 | Stock flow, router violations (flow) | 0 | 0 | | met |
@@ -108,7 +109,7 @@ Every macro bench simulates four copies of the drawn slice's extracted netlist (
 | Margin-mode read access, stretch (read) | at most 12 ns | 4.88 ns | ss_cold | met |
 | 100 fC strike, stretch (strike) | 0 bits | 32 | ff_hot | missed |
 
-Fast-mode access at the five corners (read bench, same run): tt 2.22 ns, ss_cold 3.53 ns, ff_hot 1.74 ns, sf_cold 3.21 ns, fs_hot 2.78 ns, about 0.06 to 0.13 ns slower than with the schematic slice before it was restructured. The fast-mode split at SAE is 0.66 to 1.07 V, and the margin-mode split is 0.47 to 0.81 V wider, with the margin read 0.68 to 1.30 ns later. The model's fast access lies within 0.13 to 2.1% of the transistor read at every corner.
+Fast-mode access at the five corners (read bench, outside CI): tt 2.32 ns, ss_cold 3.58 ns, ff_hot 1.81 ns, sf_cold 3.28 ns, fs_hot 2.89 ns, 0.05 to 0.11 ns slower than with the 0.5 um fast-tap capacitor. The fast-mode split at SAE is 0.95 to 1.24 V, and the margin-mode split is 0.34 to 0.52 V wider, with the margin read 0.58 to 1.25 ns later. The model's fast access lies within 0.10 to 2.0% of the transistor read at every corner.
 
 The slice's rows, on the extracted slice at every corner (slice_sense, slice_rw and latch_strike in the macro configuration, col_slice_sense in the slice's own):
 
@@ -119,10 +120,12 @@ The slice's rows, on the extracted slice at every corner (slice_sense, slice_rw 
 | SAE to DOUT through the DOUT latch | at most 1 ns | 0.863 ns | ss_cold | met |
 | Supply charge of one read | at most 210 fC | 307 fC | tt | missed, pending |
 | Read and write of the 16th cell of a column | 0 bits | 0 | all five | met |
-| Offset of each column address, nominal devices (offset_columns) | within 5 mV | 1.5 mV each | tt | met |
+| Offset of each column address, nominal devices, common mode VPWR - 0.05 V (offset_columns) | within 5 mV | 2.5 mV each | tt | met |
 | DOUT latch under 40 fC strikes | 0 strikes | 0 | all five | met |
 
 The strike bench places each wordline strike from a short calibration run that measures the first access of each kind. In the CI run of 4a845bd the later fast reads at sf_cold opened up to 0.14 ns sooner than the first one, so the strikes meant for 0.7 of the pulse landed at its end (strike_wordline_open 8 strikes, strike_pulse_late 1.007 against at most 0.95). They now go at 0.6 of the first pulse. The strike bench rerun on that change at every corner (`signoff sim signoff/noodice.toml strike`, outside CI) gives 0 strikes on a closed wordline, the latest strike at 0.79 to 0.90 of its own pulse and the earliest at 0.18 to 0.20, with 0 bits upset by 40 fC and 4 to 32 by 100 fC.
+
+The strike bench places its wordline strikes at about 20% and 80% of the pulse, so no strike landed in the first 50 ps after the wordline opened. There a 40 fC strike on a node holding 1 turns off the pull-down of one 0-node, which floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The strike_opening bench covers that window. It runs fast reads of the far-row words holding 1111 and 0000, each word's four bits struck on X1 to X4, with onsets at most 9.5 ps apart from 40 ps before the word's wordline reaches half VPWR to 20 ps after its SAE. Onsets follow the edges of a calibration read of each word, and the deck runs at a time-step tolerance (trtol=1) at which those edges lie within 3 ps of a 10 ps step limit. With the 0.5 um fast-tap capacitor the bench read 14 bits wrong at ss_cold, from onsets 18 to 46 ps after the wordline, with SAE 0.28 ns after it. With 3.0 um SAE comes 0.12 ns later there, and the bench reads 0 bits at all five corners, with the worst struck bit still 42 mV the right way round at ss_cold when its StrongARM fires (a probe copy of the deck with the data lines saved). A run takes about 35 CPU-minutes a corner.
 
 The flow's worst slack is a removal check at the write flag's clear pin, from RDONE, at the slow corner. OpenSTA's preset and clear arcs and recovery and removal checks are on in every stage, and a script after the final report stops the flow if the path from RDONE through the request flop's clear pin to WL_REQ is missing. A picture of the routed block is in doc/sequencer_routed.png.
 
@@ -188,7 +191,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%.
+The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. Since then the offset bench's 10 ps step has added about 1.5 CPU-minutes a sample, and the strike_opening bench about 35 CPU-minutes a corner. The offset decks stop at the first flip, and the longest single strike runs are listed first.
 
 ## Layout of the repository
 

@@ -68,49 +68,52 @@ RST_N resets the access latch and the request, read and fast flags at once, so p
 
 ![Fast and margin read at tt](datasheet_timing.png)
 
-The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures in model/params_tt.txt, which the model bench measured at tt on the blocks with the extracted slices, on the netlists of commit 4a845bd (`make model-params`, outside CI). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
+The diagram shows a fast and a margin read at tt. It is drawn by scripts/datasheet_plots.py from the block figures in model/params_tt.txt, which the model bench measured at tt on the blocks with the extracted slices, on the present netlists, with the 3.0 um fast-tap capacitor (`signoff sim signoff/noodice.toml model`, outside CI, as `make model-params` runs it). The bitline trace is the line that the cell pulls, falling at the measured slope while the wordline is open, and the split printed at SAE is the one the model computes.
 
 ## Specification rows
 
-The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit 4a845bd, on the macro with four extracted slices. A blank cell is a corner at which the row does not run.
+The rows below are the specification's, as locked in signoff/noodice.limits.toml. All figures are from the CI run of commit 4a845bd, on the macro with four extracted slices, with three exceptions. The fast tap's capacitor has since been widened from 0.5 to 3.0 um (see Strike tolerance), so the rows of the read and model benches come from runs of those benches at every corner outside CI on the present netlists (`signoff sim signoff/noodice.toml read --samples 0` and `model`). The opening-strike row comes from the strike_opening bench, run the same way. The offset sigma comes from a run of the offset bench over its 40 samples at tt outside CI (`signoff sim signoff/noodice.toml offset --corner tt --samples 40`), at the deck's 10 ps step. The other rows were not rerun with the wider capacitor. A blank cell is a corner at which the row does not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.22 | 3.53 | 1.74 | 3.21 | 2.78 | extracted slices, read bench | met |
-| Sense-amplifier offset sigma, untrimmed, 40 samples | at most 10 mV | 6.60 | | | | | extracted slice, offset bench | met |
-| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1641 | 1576 | 1791 | 1600 | 1521 | extracted slices, read bench | met |
+| Fast-mode read access, CLK to DOUT valid, far cell | at most 6 ns | 2.32 | 3.58 | 1.81 | 3.28 | 2.89 | extracted slices, read bench outside CI | met |
+| Sense-amplifier offset sigma, untrimmed, 40 samples, common mode VPWR - 0.05 V | at most 10 mV | 7.79 | | | | | extracted slice, offset bench at a 10 ps step, run outside CI | met |
+| Margin-mode bitline split at SAE, far cell | at least 100 mV | 1641 | 1574 | 1788 | 1609 | 1523 | extracted slices, read bench outside CI | met |
 | Checkerboard and inverse, far row and column, fast mode | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, checker_fast | met |
 | Checkerboard and inverse, far row and column, margin mode | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, checker_margin | met |
 | Checkerboard and inverse, whole array, fast mode | 0 bits | 0 | | | | | extracted slices, array_p0 to array_p3 | met |
 | 40 fC strike on each node, both values | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, strike bench | met |
+| The same as the wordline opens in a fast read, onset in steps under 10 ps | 0 bits | 0 | 0 | 0 | 0 | 0 | extracted slices, strike_opening outside CI | met |
 | Standby current, clock stopped | at most 40 uA | | | 21.5 | | | extracted slices, leakage bench | met |
-| Fast-mode read energy per access | at most 5 pJ | 7.39 | | | | | extracted slices, read bench | missed |
-| Model's fast-mode access against the transistors | at most 15% | 0.13 | 0.24 | 0.36 | 1.23 | 2.10 | model against the transistors, model bench | met |
+| Fast-mode read energy per access | at most 5 pJ | 7.54 | | | | | extracted slices, read bench outside CI | missed |
+| Model's fast-mode access against the transistors | at most 15% | 0.38 | 0.10 | 0.42 | 1.03 | 2.04 | model against the transistors, model bench outside CI | met |
 | Self-checking sequencer bench around the model | 0 checks | 0 | | | | | model and sequencer RTL in Icarus, logic bench | met |
 | Sequencer outputs unknown after reset | 0 bits | 0 | | | | | RTL in Icarus | met |
 | Sequencer through the stock OpenROAD flow, router violations | 0 | 0 | | | | | routed sequencer | met |
 | Routed sequencer, worst setup or hold slack, 5% derate | at least 0 ns | 0.0889 | | | | | routed sequencer, ss_n40C_1v60 and ff_n40C_1v95 Liberty | met |
-| Margin-mode read access (stretch) | at most 12 ns | 3.17 | 4.88 | 2.51 | 4.32 | 4.02 | extracted slices, read bench | met |
+| Margin-mode read access (stretch) | at most 12 ns | 3.21 | 4.88 | 2.49 | 4.34 | 4.03 | extracted slices, read bench outside CI | met |
 | 100 fC strike on each node, both values (stretch) | 0 bits | 16 | 20 | 32 | 18 | 4 | extracted slices, strike bench | missed |
 
 Read access is taken from CLK at 50% to the slowest DOUT bit past 90% of VPWR (a 1) or 10% (a 0), the worse of reading 0 and 1 at the far cell. Each measured read follows a read of the opposite value, so DOUT always has an edge.
 
-The model row runs the block decks (the extracted slices among them) at each corner, feeds their figures to the model and compares the model's fast-mode access with a transistor read of the far word at the same corner. The model's access is within 0.13 to 2.1% of the transistors', the worst at fs_hot. The logic bench runs the sequencer RTL inside the model in Icarus, and none of its checks failed.
+The model row runs the block decks (the extracted slices among them) at each corner, feeds their figures to the model and compares the model's fast-mode access with a transistor read of the far word at the same corner. The model's access is within 0.10 to 2.0% of the transistors', the worst at fs_hot. The logic bench runs the sequencer RTL inside the model in Icarus, and none of its checks failed.
 
 The flow rows time the routed sequencer at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty corners in one run, so they carry a tt label only. Timing uses a 5% derate and a minimum input delay of 0 ns on the data inputs, and it includes the preset and clear arcs of the request flop and their recovery and removal checks. The worst slack, 0.0889 ns, is a removal check at the RESET_B pin of the write flop, from RDONE, at the slow corner.
 
 ![Read access by corner](datasheet_access.png)
 
+The plot shows the CI run of commit 4a845bd, with the 0.5 um fast-tap capacitor.
+
 ## Sensing and internal timing
 
-These are rows of our own from the same run. They hold the replica timing to its purpose (a fast split well clear of the sense amplifier's offset, and a margin mode that is measurably later and wider) and the order of the precharge after the wordline.
+These are rows of our own. The rows of the read bench come from the runs outside CI named above, and the others from the CI run of commit 4a845bd. They hold the replica timing to its purpose (a fast split well clear of the sense amplifier's offset, and a margin mode that is measurably later and wider) and the order of the precharge after the wordline.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 902 | 914 | 892 | 1070 | 661 | extracted slices, read bench |
-| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.871 | 1.30 | 0.685 | 1.10 | 1.16 | extracted slices, read bench |
-| Narrowest margin split less the widest fast split (mV) | at least 100 | 625 | 531 | 807 | 467 | 771 | extracted slices, read bench |
-| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.657 | 0.781 | 0.455 | 0.714 | 0.736 | extracted slices, read bench |
+| Fast-mode bitline split at SAE, far cell (mV) | at least 60 | 1183 | 1171 | 1209 | 1238 | 946 | extracted slices, read bench |
+| Earliest margin access less the slowest fast access (ns) | at least 0.5 | 0.774 | 1.25 | 0.579 | 1.02 | 1.05 | extracted slices, read bench |
+| Narrowest margin split less the widest fast split (mV) | at least 100 | 405 | 391 | 516 | 335 | 498 | extracted slices, read bench |
+| Far wordline falling to PRE_N falling (ns) | at least 0 | 0.646 | 0.788 | 0.498 | 0.714 | 0.764 | extracted slices, read bench |
 | PRE_N falling to the bitline pair restored after a write (ns) | at most 2.5 | 0.958 | 1.51 | 0.692 | 1.43 | 0.964 | extracted slice, slice_rw |
 | Wordline to the 16th cell written (ns) | at most 1 | 0.0975 | 0.143 | 0.0818 | 0.113 | 0.160 | extracted slice, slice_rw |
 | Sense decision, SAE to SET_N or RESET_N, 60 mV split (ns) | at most 0.3 | 0.206 | 0.289 | 0.160 | 0.254 | 0.262 | extracted slice, slice_sense (macro configuration) |
@@ -118,9 +121,11 @@ These are rows of our own from the same run. They hold the replica timing to its
 | SAE to DOUT at 50% through the DOUT latch (ns) | at most 1 | 0.563 | 0.863 | 0.433 | 0.768 | 0.712 | extracted slice, slice_sense |
 | Sense timeout: SAE to PRE_N falling with SPLIT held low (ns) | at most 3 | 1.66 | 2.42 | 1.35 | 2.18 | 2.13 | schematic periphery, replica_timeout |
 
-The fast-mode split at SAE is 0.66 to 1.07 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.47 to 0.81 V. The sense amplifier decides from the global SAE, through each slice's two-inverter buffer, and both configurations give the same figure within 4 ps. The offset of each column address on the nominal extracted slice is 1.5 mV (rows offset_column0 to offset_column3, at most 5 mV each at tt), so the drawn data lines add no systematic offset that depends on the column.
+The fast-mode split at SAE is 0.95 to 1.24 V. The replica wordline leads the real one by two gates, so SAE comes while the far bitline is still falling, and the margin tap widens the split by 0.34 to 0.52 V. The fast split is wider than the offset needs, because the fast tap waits for a cell struck as its wordline opens (see Strike tolerance). The sense amplifier decides from the global SAE, through each slice's two-inverter buffer, and both configurations give the same figure within 4 ps. The offset of each column address on the nominal extracted slice is 2.5 mV at a common mode of VPWR - 0.05 V (rows offset_column0 to offset_column3, at most 5 mV each at tt), the same for every column, so the drawn data lines add no systematic offset that depends on the column. It comes from a run of offset_columns at its 10 ps step outside CI, and a 5 ps step gives the same figures.
 
 ![Bitline split at SAE by corner](datasheet_split.png)
+
+The plot shows the CI run of commit 4a845bd, with the 0.5 um fast-tap capacitor.
 
 The decision time is met at every corner on the drawn slice, by 11 ps at ss_cold.
 
@@ -131,18 +136,27 @@ The decision time is met at every corner on the drawn slice, by 11 ps at ss_cold
 | Figure | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Standby current of the whole macro | at most 40 uA | 21.5 uA | ff_hot (1.98 V, 125 C) | extracted slices, leakage bench, all 256 cells |
-| Read energy per fast read | at most 5 pJ | 7.39 pJ (missed) | tt (1.8 V, 27 C) | extracted slices, read bench, far variant |
+| Read energy per fast read | at most 5 pJ | 7.54 pJ (missed) | tt (1.8 V, 27 C) | extracted slices, read bench outside CI, far variant |
 | Charge from one slice's supply over one read | at most 210 fC | 307 fC (missed) | tt | extracted slice, slice_sense |
 
 Standby is the average VPWR current from 20 to 40 ns of a transient with the clock stopped and every cell holding the checkerboard. Read energy is the charge drawn from VPWR over one 12 ns fast read cycle, precharge included, times VPWR, the largest of the measured fast reads. Each row runs only at the corner at which the specification states it, so there are no standby or energy figures at the other corners. The kit's standard-cell netlists carry no junction areas, so the sequencer and the pin buffers are simulated without drain junctions and their junction leakage is not in the standby figure.
 
-The read energy misses by about 48%. It was 5.57 pJ with the schematic slice before the slice was restructured, 6.44 pJ with the new slice as a schematic and 7.39 pJ with four drawn slices. The local SAE buffer and the sense amplifier sized for the decision time on the drawn load take 307 fC a read from each slice's supply, against a budget of 210 fC. The attempts and the budget by block are in Design failures, sections Column slice and Macro.
+The read energy misses by about 51%. It was 5.57 pJ with the schematic slice before the slice was restructured, 6.44 pJ with the new slice as a schematic, 7.39 pJ with four drawn slices and 7.54 pJ with the wider fast-tap capacitor, which holds the fast wordline open about 0.1 ns longer at tt (the model's block figures). The local SAE buffer and the sense amplifier sized for the decision time on the drawn load take 307 fC a read from each slice's supply, against a budget of 210 fC. The attempts and the budget by block are in Design failures, sections Column slice and Macro.
 
 ## Strike tolerance
 
 The strike is a double-exponential current pulse, I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tr = 10 ps and tf = 100 ps, drawn out of a node that holds 1 or into a node that holds 0. Every device has junction areas. Each deck prints the charge that its sources delivered, and rows bound it to about 1% of the nominal charge (39.997 to 40.035 fC for the 40 fC strikes on the array in the CI run).
 
 In the CI run of commit 4a845bd two timing rows of the strike bench missed at sf_cold: the later fast reads there opened up to 0.14 ns sooner than the first one, from which the deck places its strikes, so the strikes meant for 0.7 of the pulse landed at its end (8 strikes on a closed wordline). The late strikes now go at 0.6 of the first pulse, and the strike bench rerun at every corner outside CI gives 0 strikes on a closed wordline, the latest at 0.79 to 0.90 of its own pulse, and the same upset counts as the CI run.
+
+The strike bench strikes at about 20% and 80% of the wordline pulse, which leaves the first 50 ps after the wordline opens unstruck. A strike there on a node holding 1 turns off the pull-down of one 0-node, which floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The cell keeps its value, but the read can go wrong if SAE comes before the cell recovers. The strike_opening bench strikes X1 to X4 of the far-row words holding 1111 and 0000 in fast reads, with onsets at most 9.5 ps apart from 40 ps before each word's wordline reaches half VPWR to 20 ps after its SAE. It places the onsets from a calibration read of each word and runs at a time-step tolerance (trtol=1) at which those edges lie within 3 ps of a 10 ps step limit.
+
+| Fast-tap capacitor | SAE after the wordline at ss_cold | Bits wrong, ss_cold | Bits wrong, other corners | Struck bit's data-line lead when its StrongARM fires, ss_cold |
+|---|---|---|---|---|
+| 0.5 um (before) | 0.28 ns | 14, from onsets 18 to 46 ps after the wordline | not run | wrong way round |
+| 3.0 um (now) | 0.40 ns | 0 | 0 at tt, ff_hot, sf_cold and fs_hot | 42 mV at least |
+
+The bit counts come from strike_opening outside CI on the present netlists and on a copy with the 0.5 um capacitor. The data-line lead comes from a probe copy of the deck that saved the data lines, at onsets 0 to 60 ps after the wordline. The same probe with a 2.5 um capacitor gave at least 106 mV at the four other corners, so ss_cold sets the size. In CI the bench runs at every corner, about 35 CPU-minutes a corner.
 
 The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on its 1-node. It flips at every corner, which shows that the benches can see an upset. The DICE cell under the same pulse does not.
 
@@ -153,6 +167,7 @@ The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on
 | DICE cell alone, wordline open | X1 to X4, both values, 0.1 and 0.5 ns after the wordline (16) | 40 fC | 0 cells changed | all five, and 20 mismatch samples at tt | schematic, cell_strike_access |
 | Far-row cells in the macro | every node, both values, in hold and at about 20% and 80% of the measured wordline pulse of a fast read, a margin read and a write | 40 fC | 0 bits | all five | extracted slices, strike bench |
 | The same (stretch) | as above | 100 fC | 4 to 32 bits | all five | extracted slices, strike bench |
+| Far-row cells in the macro, as the wordline opens | every node, both values, in fast reads, onset from 40 ps before the wordline to 20 ps past SAE in steps under 10 ps | 40 fC | 0 bits | all five | extracted slices, strike_opening outside CI |
 | DOUT latch | storage, stack and driver nodes, SET_N and RESET_N, in hold and during a read | 40 fC | 0 strikes that moved DOUT past half VPWR or changed the stored value | all five | latch schematic under the extracted slice, latch_strike |
 | Replica bitlines | one bitline of the tap in use, as PRE_N rises or WL15 rises | 40 fC | 0 bits | all five | extracted slices, strike_replica |
 | Access latch storage nodes | active_a, active_b, active_n_a, active_n_b | 40 fC | 0 checks | sf_cold | extracted slices, strike_latch |
@@ -212,7 +227,7 @@ Each planted fault is a patch applied to a copy of the project, and the faults c
 
 The sign-off verdict stays open while any of these stands. Each is listed in signoff/pending with its reason.
 
-- Read energy is 7.39 pJ at tt against 5 pJ (see Standby current and read energy).
+- Read energy is 7.54 pJ at tt against 5 pJ (see Standby current and read energy).
 - The slice's supply charge over one read is 307 fC at tt against 210 fC.
 - The crossings of supply and temperature were run once outside CI on an earlier tree (README, section Crossings). On the drawn slice the sense decision takes 0.291 ns at ss, 1.62 V and 125 C against 0.3 ns, and the other blocks' crossings have not been run again.
 

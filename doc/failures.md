@@ -18,7 +18,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 - The sense amplifier showed more than 40 mV of hysteresis with no mismatch in the offset ramp. The StrongARM outputs drove the NAND latch directly, and the load they saw depended on the stored value. Each output now drives two equal inverters first, and the trip point lands within 1 mV in both ramp directions.
 - After that change each StrongARM output was shorted into a loop of two inverters. The new nets inside dout_latch had the names of its ports in another case, and SPICE ignores case. The nets were renamed.
 - With the DIN device on top of the write-driver stack, one data line saw a half-on device and a floating node during a read, which moved the offset by about 1 mV. The WDEN device now sits next to DL and DLB.
-- The offset bench at a 10 ps step took about 210 s a sample. A 50 ps step gives the same decision and takes 8 s.
+- The offset benches first ran at a 50 ps step, which read the sigma 6.60 mV over the 40 samples (CI run of commit 4a845bd) against 7.79 mV at 10 ps (`offset --samples 40`, extracted slice), and each column's offset 1.5 mV against 2.5 mV. Both decks now run at 10 ps, about 3 minutes a sample.
 - Sense-amplifier offset sigma read 15.0 mV over 40 samples at tt (`signoff sim signoff/noodice.toml offset --corner tt --samples 40`), against 10 mV. Shifting each device's threshold in turn showed the cause: the StrongARM's input pair runs at a large overdrive with its gates near VPWR, so integration gains about one and the latch NMOS threshold error reaches the input at 0.6 to 0.7 of its size. The attempts, with the decision time from slice_sense ("harness" means 40 seeds in a private deck, not signoff's draws; "predicted" means from the measured sensitivities):
   1. StrongARM, tail NMOS 3.0 to 0.65 um: 15.0 mV (signoff), decision 0.231 ns at tt and 0.379 ns at fs_hot.
   2. StrongARM, latch NMOS 2.0/0.5 um: 9.28 mV (harness), decision 0.480 ns at fs_hot and 0.359 ns at ss_cold.
@@ -131,4 +131,10 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
   3. The same with 1.68 um set stacks and 0.84 um reset devices: the same counts, 5.48 pJ, and kept.
   4. A second guard gate on the complement pair gives active_2, and the first precharge stage and the sense-enable NAND take both copies, each with a pull-up and a pull-down that need both copies to agree, so one struck copy leaves them holding. No harm from active or active_2 (strike_latch and strike_chain at sf_cold, schematic, private runs and the CI run of commit e810889), and kept. It costs about 0.09 pJ a read (5.57 pJ at tt against 5.48 pJ) and about 0.1 ns of fast access at ss_cold, ff_hot and fs_hot, because active now drives twice the gate area.
   The stages after the join (pre_1 to pre_3, sense_en_n, sense_en and sae_n) are still single nodes. No row strikes them, and doubling them up to PRE_N and SAE would add about as much energy again.
+- A 40 fC strike on a 1-node 10 to 50 ps after the wordline opened in a fast read at ss_cold returned a wrong bit, although the cell kept its value. The struck node turns off the pull-down of one 0-node, which then floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The fast tap fired SAE 0.28 ns after the wordline, before the cell had recovered. No bench struck in the first 50 ps of the pulse. The strike_opening bench now sweeps the onset from 40 ps before each word's wordline to 20 ps past its SAE in steps under 10 ps, on X1 to X4 holding 1 and holding 0. Its first runs placed the onsets from edges measured at the default time-step tolerance, which put the wordline 108 ps late and SAE a further 44 ps late at ss_cold against a 10 ps step limit, so the deck runs at trtol=1, within 3 ps of that limit. Attempts, each widening the fast tap's gate capacitor so that SAE comes later (strike_opening at ss_cold on copies of the netlists, and probe copies of it that saved the data lines; the margin is the struck bit's DL - DLB when its local SAE crosses half VPWR):
+  1. 0.5 um, as built: 14 bits wrong, every one a node holding 1 (X1 and X3 of cells holding 1, X2 and X4 of cells holding 0), at onsets 18 to 46 ps after the wordline.
+  2. 1.0 um, SAE 28 ps later: no wrong bit at the seven onsets of a probe from 30 ps before to 110 ps after the wordline, but the struck data lines still stood 75 mV the wrong way at SAE.
+  3. 1.5 um, 53 ps later: 0 bits over the whole sweep at ss_cold and sf_cold, but a margin of 0 mV, so the decision rested on the sense amplifier's offset.
+  4. 2.0 and 2.5 um: margins of 9 and 22 mV at ss_cold, and with 2.5 um at least 106 mV at the other four corners for onsets up to 60 ps after the wordline (fs_hot the least).
+  5. 3.0 um, SAE 0.12 ns later at ss_cold: a margin of 42 mV, about five sigma of the sense amplifier's 7.8 mV offset. Kept.
 - On the macro with four extracted slices the strike bench missed two of its timing rows at sf_cold (CI run of commit 4a845bd): 8 strikes landed on a closed wordline and the latest came at 1.007 of its pulse. The fast reads of cycles 23, 24, 43 and 44 opened 0.14 ns sooner after their clock than the first fast read, which the calibration measures, and lasted 0.515 ns against 0.544 ns, so a strike at 0.7 of the first pulse landed at the end of theirs. The late strikes now go at 0.6 of the first pulse: 0 strikes on a closed wordline and the latest at 0.79 to 0.90 of its pulse at every corner (`signoff sim signoff/noodice.toml strike`, every corner, outside CI).
