@@ -53,22 +53,51 @@ CBLB3 blb3 0 25f
 .save v(dout) v(vpwr)
 
 * FIRST ONE
-* The first SAE edge after which DOUT reads 1 gives the offset. A 1 on the very first
-* edge means the offset is beyond the ramp, which is printed as 1000 mV to fail the row.
-* The decision needs a 10 ps step: at 50 ps the sigma read about 1 mV low, and at 5 ps
-* it moves by under 0.5 mV. The run stops once DOUT passes 1 V, above half VPWR at every
-* corner, because nothing after the first flip is measured. The ramp's first edge,
-* period, start and step are repeated here from the .param lines above.
+* The first SAE edge after which DOUT reads 1 gives the offset. A coarse ramp of 4 mV an
+* edge from -40 mV finds the first 1, and a fine ramp of 1 mV an edge from 8 mV below
+* that decision reads it on the same 1 mV grid as one slow ramp from -40 mV would, with
+* about half the edges. A 1 on the first edge of either ramp, or no 1 within it, means
+* the offset is beyond the range (-39.5 to 40.5 mV) or the decision remembers the ramp,
+* which is printed as 1000 mV to fail the row. The decision needs a 10 ps step: at 50 ps
+* the sigma read about 1 mV low, and at 5 ps it moves by under 0.5 mV. Each run stops
+* once DOUT passes 1 V, above half VPWR at every corner. The ramp's first edge and
+* period are repeated here from the .param lines above; a stop does not survive reset.
 .control
+* Vectors made before the first run outlive each reset.
+let offset_mv = 1000
+let half = 0
+let flip = 0
+let coarse = 0
+let fine_start = 0
+let fine = 0
+* coarse: edges 0 to 21 at -40 to 44 mV
+alterparam start = -0.040
+alterparam step = 0.004
+reset
 stop when v(dout) > 1.0
-tran 10p 245n
+tran 10p 66.5n
 let half = 0.5 * v(vpwr)[0]
 let flip = 0
 meas tran flip when v(dout)=$&half rise=1
-let edge = floor((flip - 2e-9) / 3e-9)
-let offset_mv = 1000
-if edge > 0
-  let offset_mv = (-0.040 + (edge - 0.5) * 0.001) * 1e3
+let coarse = floor((flip - 2e-9) / 3e-9)
+if coarse > 0
+* fine: edges 0 to 12 from 8 mV below the coarse ramp's first 1
+  let fine_start = -0.040 + (coarse - 2) * 0.004
+  alterparam start = $&fine_start
+  alterparam step = 0.001
+  reset
+  stop when v(dout) > 1.0
+  tran 10p 39.5n
+  let half = 0.5 * v(vpwr)[0]
+  let flip = 0
+  meas tran flip when v(dout)=$&half rise=1
+  let fine = floor((flip - 2e-9) / 3e-9)
+  if fine > 0
+    let offset_mv = (fine_start + (fine - 0.5) * 0.001) * 1e3
+    if offset_mv > 40.5
+      let offset_mv = 1000
+    end
+  end
 end
 echo "offset_mv = $&offset_mv"
 .endc

@@ -10,8 +10,8 @@ col_slice systematic offset of each column address, nominal devices
 .include ../netlist/dout_latch.spice
 .include ../netlist/col_slice.spice
 
-* The same ramp as the offset bench, on all four columns at once; only the selected
-* column reaches the data lines.
+* One slow ramp of 1 mV an edge from -40 mV, the grid of the offset bench's fine ramp,
+* on all four columns at once; only the selected column reaches the data lines.
 .param col=0
 .param first=2n period=3n start=-0.040 step=0.001 common='vdd-0.05'
 .param slope='step/period' stop=245n
@@ -61,7 +61,7 @@ CBLB3 blb3 0 25f
 .save v(dout) v(vpwr)
 
 * FIRST ONE
-* As in the offset bench, at its 10 ps step and stopping once DOUT passes 1 V: the first
+* At the offset bench's 10 ps step and stopping once DOUT passes 1 V: the first
 * SAE edge after which DOUT reads 1 gives the offset, and a 1 on the very first edge
 * prints 1000 mV to fail the row. The ramp's first edge, period, start and step are
 * repeated here from the .param lines above. A stop set before reset does not survive it.

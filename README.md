@@ -125,7 +125,7 @@ The slice's rows, on the extracted slice at every corner (slice_sense, slice_rw 
 
 The strike bench places each wordline strike from a short calibration run that measures the first access of each kind. In the CI run of 4a845bd the later fast reads at sf_cold opened up to 0.14 ns sooner than the first one, so the strikes meant for 0.7 of the pulse landed at its end (strike_wordline_open 8 strikes, strike_pulse_late 1.007 against at most 0.95). They now go at 0.6 of the first pulse. The strike bench rerun on that change at every corner (`signoff sim signoff/noodice.toml strike`, outside CI) gives 0 strikes on a closed wordline, the latest strike at 0.79 to 0.90 of its own pulse and the earliest at 0.18 to 0.20, with 0 bits upset by 40 fC and 4 to 32 by 100 fC.
 
-The strike bench places its wordline strikes at about 20% and 80% of the pulse, so no strike landed in the first 50 ps after the wordline opened. There a 40 fC strike on a node holding 1 turns off the pull-down of one 0-node, which floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The strike_opening bench covers that window. It runs fast reads of the far-row words holding 1111 and 0000, each word's four bits struck on X1 to X4, with onsets at most 9.5 ps apart from 40 ps before the word's wordline reaches half VPWR to 20 ps after its SAE. Onsets follow the edges of a calibration read of each word, and the deck runs at a time-step tolerance (trtol=1) at which those edges lie within 3 ps of a 10 ps step limit. With the 0.5 um fast-tap capacitor the bench read 14 bits wrong at ss_cold, from onsets 18 to 46 ps after the wordline, with SAE 0.28 ns after it. With 3.0 um SAE comes 0.12 ns later there, and the bench reads 0 bits at all five corners, with the worst struck bit still 42 mV the right way round at ss_cold when its StrongARM fires (a probe copy of the deck with the data lines saved). A run takes about 35 CPU-minutes a corner.
+The strike bench places its wordline strikes at about 20% and 80% of the pulse, so none lands in the first 50 ps after the wordline opens. There a 40 fC strike on a node holding 1 turns off the pull-down of one 0-node, which floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The strike_opening bench covers that window. It runs fast reads of the far-row words holding 1111 and 0000, each word's four bits struck on X1 to X4, with onsets at most 9.5 ps apart from 40 ps before the word's wordline reaches half VPWR to 20 ps after its SAE. Onsets follow the edges of a calibration read of each word, and the deck runs at a time-step tolerance (trtol=1) at which those edges lie within 3 ps of a 10 ps step limit. With the fast tap's 3.0 um capacitor SAE comes 0.40 ns after the wordline at ss_cold, and the bench reads 0 bits at all five corners, with the worst struck bit still 42 mV the right way round at ss_cold when its StrongARM fires (a probe copy of the deck with the data lines saved, onsets up to 60 ps after the wordline). A run takes about 35 CPU-minutes a corner.
 
 The flow's worst slack is a removal check at the write flag's clear pin, from RDONE, at the slow corner. OpenSTA's preset and clear arcs and recovery and removal checks are on in every stage, and a script after the final report stops the flow if the path from RDONE through the request flop's clear pin to WL_REQ is missing. A picture of the routed block is in doc/sequencer_routed.png.
 
@@ -191,7 +191,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. Since then the offset bench's 10 ps step has added about 1.5 CPU-minutes a sample, and the strike_opening bench about 35 CPU-minutes a corner. The offset decks stop at the first flip, and the longest single strike runs are listed first.
+The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. Since then the strike_opening bench has added about 35 CPU-minutes a corner, and the offset decks run at a 10 ps step. The CI run of commit 252be0e did not finish within CI's 120 minutes: its opening-strike runs started only once every run of the locked rows had been handed out. Runs start in the order of the rows that need them, so the strike part's rows now come first, the access-latch, RDONE-chain and opening-strike runs among them, and the shorter runs fill the cores after them. The offset bench finds each sample's first 1 with a 4 mV ramp and reads it with a 1 mV one, which took 21 CPU-minutes for the 40 samples outside CI beside five strike_opening runs, against about 44 in the CI run of 252be0e.
 
 ## Layout of the repository
 

@@ -151,12 +151,7 @@ In the CI run of commit 4a845bd two timing rows of the strike bench missed at sf
 
 The strike bench strikes at about 20% and 80% of the wordline pulse, which leaves the first 50 ps after the wordline opens unstruck. A strike there on a node holding 1 turns off the pull-down of one 0-node, which floats up through its access device, and turns on the pull-up of the other, so the cell's pull on the low bitline stalls while the struck node's access device drains the high one. The cell keeps its value, but the read can go wrong if SAE comes before the cell recovers. The strike_opening bench strikes X1 to X4 of the far-row words holding 1111 and 0000 in fast reads, with onsets at most 9.5 ps apart from 40 ps before each word's wordline reaches half VPWR to 20 ps after its SAE. It places the onsets from a calibration read of each word and runs at a time-step tolerance (trtol=1) at which those edges lie within 3 ps of a 10 ps step limit.
 
-| Fast-tap capacitor | SAE after the wordline at ss_cold | Bits wrong, ss_cold | Bits wrong, other corners | Struck bit's data-line lead when its StrongARM fires, ss_cold |
-|---|---|---|---|---|
-| 0.5 um (before) | 0.28 ns | 14, from onsets 18 to 46 ps after the wordline | not run | wrong way round |
-| 3.0 um (now) | 0.40 ns | 0 | 0 at tt, ff_hot, sf_cold and fs_hot | 42 mV at least |
-
-The bit counts come from strike_opening outside CI on the present netlists and on a copy with the 0.5 um capacitor. The data-line lead comes from a probe copy of the deck that saved the data lines, at onsets 0 to 60 ps after the wordline. The same probe with a 2.5 um capacitor gave at least 106 mV at the four other corners, so ss_cold sets the size. In CI the bench runs at every corner, about 35 CPU-minutes a corner.
+With the fast tap's 3.0 um capacitor SAE comes 0.40 ns after the wordline at ss_cold, and strike_opening reads 0 bits wrong at all five corners (outside CI, on the present netlists). A probe copy of the deck that saved the data lines found the struck bit still at least 42 mV the right way round at ss_cold when its StrongARM fires, over onsets 0 to 60 ps after the wordline. At the four other corners the same probe gave at least 106 mV even with a 2.5 um capacitor, so ss_cold sets the size. In CI the bench runs at every corner, about 35 CPU-minutes a corner.
 
 The plain 6T latch has the cell's device sizes and takes the same 40 fC pulse on its 1-node. It flips at every corner, which shows that the benches can see an upset. The DICE cell under the same pulse does not.
 

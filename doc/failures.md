@@ -18,7 +18,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 - The sense amplifier showed more than 40 mV of hysteresis with no mismatch in the offset ramp. The StrongARM outputs drove the NAND latch directly, and the load they saw depended on the stored value. Each output now drives two equal inverters first, and the trip point lands within 1 mV in both ramp directions.
 - After that change each StrongARM output was shorted into a loop of two inverters. The new nets inside dout_latch had the names of its ports in another case, and SPICE ignores case. The nets were renamed.
 - With the DIN device on top of the write-driver stack, one data line saw a half-on device and a floating node during a read, which moved the offset by about 1 mV. The WDEN device now sits next to DL and DLB.
-- The offset benches first ran at a 50 ps step, which read the sigma 6.60 mV over the 40 samples (CI run of commit 4a845bd) against 7.79 mV at 10 ps (`offset --samples 40`, extracted slice), and each column's offset 1.5 mV against 2.5 mV. Both decks now run at 10 ps, about 3 minutes a sample.
+- The offset benches first ran at a 50 ps step, which read the sigma 6.60 mV over the 40 samples (CI run of commit 4a845bd) against 7.79 mV at 10 ps (`offset --samples 40`, extracted slice), and each column's offset 1.5 mV against 2.5 mV. Both decks now run at 10 ps. The offset bench then took about 1.1 minutes a sample in CI, so it finds the first 1 with a 4 mV ramp and reads it with a 1 mV ramp from 8 mV below: over the 40 samples the sigma reads 7.79 mV as with one slow ramp, with one sample 1 mV apart (`offset --corner tt`, outside CI).
 - Sense-amplifier offset sigma read 15.0 mV over 40 samples at tt (`signoff sim signoff/noodice.toml offset --corner tt --samples 40`), against 10 mV. Shifting each device's threshold in turn showed the cause: the StrongARM's input pair runs at a large overdrive with its gates near VPWR, so integration gains about one and the latch NMOS threshold error reaches the input at 0.6 to 0.7 of its size. The attempts, with the decision time from slice_sense ("harness" means 40 seeds in a private deck, not signoff's draws; "predicted" means from the measured sensitivities):
   1. StrongARM, tail NMOS 3.0 to 0.65 um: 15.0 mV (signoff), decision 0.231 ns at tt and 0.379 ns at fs_hot.
   2. StrongARM, latch NMOS 2.0/0.5 um: 9.28 mV (harness), decision 0.480 ns at fs_hot and 0.359 ns at ss_cold.
@@ -107,6 +107,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
 
 - With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, in a clean-clone CI run of an earlier tree of this work whose commit was not kept). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
+- The CI run of commit 252be0e did not finish within CI's 120 minutes. Runs start in the order of the rows that need them, and the locked rows came first, so the five strike_opening runs, about 40 minutes each under a full machine, started only once every run of the locked rows had been handed out, and the offset bench's 10 ps step had added about 28 CPU-minutes. The strike part's rows now come first, the access-latch, RDONE-chain and opening-strike rows at their head, and the offset bench reads its flip with a coarse ramp and a fine one. A copy of strike_opening at trtol=3 ran in 27 CPU-minutes a corner against about 35 at trtol=1, with 0 bits wrong at every corner, but the struck reads' own wordline then moved up to 32 ps from the calibration read's at ss_cold and 17 ps at sf_cold (strike_opening_shift, at most 15 ps), so the deck stays at trtol=1 (`signoff sim signoff/noodice.toml strike_opening`, outside CI).
 
 ## Model
 
