@@ -191,7 +191,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. Since then the strike_opening bench has added about 35 CPU-minutes a corner, and the offset decks run at a 10 ps step. The CI run of commit 252be0e did not finish within CI's 120 minutes: its opening-strike runs started only once every run of the locked rows had been handed out. Runs start in the order of the rows that need them, so the strike part's rows now come first, the access-latch, RDONE-chain and opening-strike runs among them, and the shorter runs fill the cores after them. The offset bench finds each sample's first 1 with a 4 mV ramp and reads it with a 1 mV one, which took 21 CPU-minutes for the 40 samples outside CI beside five strike_opening runs, against about 44 in the CI run of 252be0e.
+The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), over the 60 minutes we aim for. The two access-latch and RDONE-chain strike decks start about 36 minutes in and take about 31 and 37 minutes at sf_cold. The four planted faults of the macro configuration then took another 11 minutes. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. Since then the strike_opening bench has added about 35 CPU-minutes a corner, and the offset decks run at a 10 ps step. The CI run of commit 252be0e did not finish within CI's 120 minutes: its opening-strike runs started only once every run of the locked rows had been handed out. signoff starts the runs of the locked rows first, whatever the order of the included files; after them the access-latch, RDONE-chain and opening-strike runs start first. ngspice reads the kit's models with `set skywaterpdk` (`[spice] init`), which took a far-variant read deck from 72 to 49 s to read and run 0.5 ns at tt, with the read bench's figures unchanged at tt and ss_cold. The offset bench finds each sample's first 1 with a 4 mV ramp and reads it with a 1 mV one, which took 21 CPU-minutes for the 40 samples outside CI beside five strike_opening runs, against about 44 in the CI run of 252be0e.
 
 ## Layout of the repository
 
