@@ -232,7 +232,7 @@ The plan was reviewed before design by readers who had no part in it. They worke
    * - F-1
      - minor
      - At a 50 ps step the offset benches read sigma 6.60 mV and each column 1.5 mV, not 7.79 and 2.5 mV.
-     - Both decks run at 10 ps, and 5 ps gives 7.85 and 2.5 mV.
+     - Both decks run at 10 ps, and 5 ps gives 7.84 and 2.5 mV.
      - ``offset``, ``offset_columns``
    * - F-2
      - serious
