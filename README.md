@@ -191,7 +191,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `.ci/run` installs the Debian packages it uses, checks that the tools are there and calls `make check`. It passes with an empty HOME.
 
-The CI run of commit edd4a63 passed in 4866 s (81 minutes), within CI's 120 minutes but over the 45 minutes and 200 CPU-minutes that CI is held to. The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), before the strike_opening bench was added. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. In a clean-clone run of commit 1d9c71c here, under eight runs at once, each strike-bench run took 31 to 37 minutes (167 minutes over the five corners), each strike_opening run 32 to 38 (175), the five strike_replica runs 60 and the two checkerboard benches 160. Outside CI, beside three other runs, strike_latch took 44 minutes and strike_chain 37 at sf_cold, under their time-outs of 90 and 75 minutes. To come within 45 minutes and 200 CPU-minutes CI needs cheaper benches or more cores. signoff starts the runs of the locked rows first, whatever the order of the included files; after them the access-latch, RDONE-chain and opening-strike runs start first. ngspice reads the kit's models with `set skywaterpdk` (`[spice] init`), which took a far-variant read deck from 72 to 49 s to read and run 0.5 ns at tt, with the read bench's figures unchanged at tt and ss_cold. The offset bench finds each sample's first 1 with a 4 mV ramp and reads it with a 1 mV one, which takes about 17 minutes of runs for the 40 samples.
+The CI run of commit edd4a63 passed in 4866 s (81 minutes), within CI's 120 minutes but over the 45 minutes and 200 CPU-minutes that CI is held to. The CI run of commit 4a845bd took 85 minutes of wall time on 8 cores for `make check` (503 CPU-minutes), before the strike_opening bench was added. A clean-clone run of commit 1adb110 here, with nothing else on the machine, took 4125 s (69 minutes, 504 CPU-minutes by `/usr/bin/time -v`), with signoff/col_slice.toml SIGNOFF PASS and signoff/noodice.toml SIGNOFF OPEN on the two rows of `signoff/pending` that it judges. The largest single process peaked at 4.2 GB resident, as `/usr/bin/time -v` reports it. A far-variant macro run takes 2.0 to 2.5 GB, read from `ps` while it ran, so eight at once need about 20 GB. The macro decks use KLU (`options = "bypass=1 klu"`), which ran the read bench in 3:37 against 5:30 at tt, with its figures within 0.1%. In a clean-clone run of commit 1d9c71c here, under eight runs at once, each strike-bench run took 31 to 37 minutes (167 minutes over the five corners), each strike_opening run 32 to 38 (175), the five strike_replica runs 60 and the two checkerboard benches 160. Outside CI, beside three other runs, strike_latch took 44 minutes and strike_chain 37 at sf_cold, under their time-outs of 90 and 75 minutes. To come within 45 minutes and 200 CPU-minutes CI needs cheaper benches or more cores. signoff starts the runs of the locked rows first, whatever the order of the included files; after them the access-latch, RDONE-chain and opening-strike runs start first. ngspice reads the kit's models with `set skywaterpdk` (`[spice] init`), which took a far-variant read deck from 72 to 49 s to read and run 0.5 ns at tt, with the read bench's figures unchanged at tt and ss_cold. The offset bench finds each sample's first 1 with a 4 mV ramp and reads it with a 1 mV one, which took 17 minutes of runs for the 40 samples in the clean-clone run of 1d9c71c.
 
 ## Layout of the repository
 

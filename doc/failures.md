@@ -107,7 +107,7 @@ Each entry gives what failed, the cause and the fix. Figures name the run that s
 - The read bench first measured a read of 1 that followed another read of 1, so DOUT had no edge and the access time could not be taken. The sequence now reads a 0 before each measured read of 1.
 
 - With the repaired cell the macro's writes failed at fs_hot (checker_fast and checker_margin 80 bits, power_up 6 bits, and the read bench's write of the far word, in a clean-clone CI run of an earlier tree of this work whose commit was not kept). The write driver's 2.0 um stack and the 1.5 um mux NMOS held the bitline at 0.34 V against the cell's 1.26 x 0.18 um PMOS, above its 0.255 V write trip at that corner, and the cell fell back when the wordline closed. The cell-alone write bench drove its bitlines from kit inverters and did not show it. Write driver stacks of 4.0 um and mux NMOS of 3.0 um take the bitline to 0 V and the cell flips 0.4 ns after the wordline rises (checker_fast at fs_hot, first write, private copy of the deck stopped at 30 ns).
-- The CI run of commit 252be0e did not finish within CI's 120 minutes. signoff starts the locked rows' runs first whatever the order of the included files, so the five strike_opening runs, about 35 minutes each, start only once those have been handed out. Three changes cut what they could: the offset bench reads its flip with a coarse ramp and a fine one (17 minutes of runs for the 40 samples against about 44), ngspice reads the kit's models with `set skywaterpdk` (a far-variant read deck 72 to 49 s to read and run 0.5 ns at tt, the same read figures at tt and ss_cold), and within the strike part the access-latch, RDONE-chain and opening-strike rows come first. A copy of strike_opening at trtol=3 ran in 27 CPU-minutes a corner against about 35 at trtol=1, with 0 bits wrong at every corner, but the struck reads' own wordline then moved up to 32 ps from the calibration read's at ss_cold and 17 ps at sf_cold (strike_opening_shift, at most 15 ps), so the deck stays at trtol=1 (`signoff sim signoff/noodice.toml strike_opening`, outside CI). A clean-clone run of commit 1d9c71c was still in the macro's spec runs after 108 minutes, and signoff had ended the strike_latch and strike_chain runs at their limits of 60 and 45 minutes (about 31 and 37 minutes in the CI run of 4a845bd). After these changes, and with the strike decks' time-outs raised to 90, 75 and 60 minutes (strike_latch, strike_chain, strike), the CI run of commit edd4a63 passed in 4866 s. Not fixed: that is still over the 45 minutes and 200 CPU-minutes that CI is held to.
+- The CI run of commit 252be0e did not finish within CI's 120 minutes. signoff starts the locked rows' runs first whatever the order of the included files, so the five strike_opening runs, about 35 minutes each, start only once those have been handed out. Three changes cut what they could: the offset bench reads its flip with a coarse ramp and a fine one (17 minutes of runs for the 40 samples in the clean-clone run of 1d9c71c below, against about 44 in the CI run of 252be0e), ngspice reads the kit's models with `set skywaterpdk` (a far-variant read deck 72 to 49 s to read and run 0.5 ns at tt, the same read figures at tt and ss_cold), and within the strike part the access-latch, RDONE-chain and opening-strike rows come first. A copy of strike_opening at trtol=3 ran in 27 CPU-minutes a corner against about 35 at trtol=1, with 0 bits wrong at every corner, but the struck reads' own wordline then moved up to 32 ps from the calibration read's at ss_cold and 17 ps at sf_cold (strike_opening_shift, at most 15 ps), so the deck stays at trtol=1 (`signoff sim signoff/noodice.toml strike_opening`, outside CI). A clean-clone run of commit 1d9c71c was still in the macro's spec runs after 108 minutes, and signoff had ended the strike_latch and strike_chain runs at their limits of 60 and 45 minutes (about 31 and 37 minutes in the CI run of 4a845bd). After these changes, and with the strike decks' time-outs raised to 90, 75 and 60 minutes (strike_latch, strike_chain, strike), the CI run of commit edd4a63 passed in 4866 s. Not fixed: that is still over the 45 minutes and 200 CPU-minutes that CI is held to.
 
 ## Model
 
